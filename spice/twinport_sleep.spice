@@ -26,24 +26,18 @@ xfoot vssa foot_on vss vss sg13_lv_nmos w=120u l=0.13u ng=60
 * vssa clamp, the array leakage settles it near 0.25 V at ff, 85 C
 xvssa_clamp vssa vssa vss vss sg13_lv_nmos w=2u l=0.13u
 
-* wake sequence on vddp, which only runs once vddp is up:
-* reset held for the first chain, wordline clamps released after the second
-xwake0 wake0 awake vddp vss sg13g2_dlygate4sd3_1
-xwake1 wake1 wake0 vddp vss sg13g2_dlygate4sd3_1
-xwake2 wake2 wake1 vddp vss sg13g2_dlygate4sd3_1
-xwake3 wake3 wake2 vddp vss sg13g2_dlygate4sd3_1
-xwake4 wake4 wake3 vddp vss sg13g2_dlygate4sd3_1
-xwake5 wake5 wake4 vddp vss sg13g2_dlygate4sd3_1
-xwake6 wake6 wake5 vddp vss sg13g2_dlygate4sd3_1
-xwake7 vddp_ok wake6 vddp vss sg13g2_dlygate4sd3_1
-xlate0 late0 vddp_ok vddp vss sg13g2_dlygate4sd3_1
-xlate1 late1 late0 vddp vss sg13g2_dlygate4sd3_1
-xlate2 late2 late1 vddp vss sg13g2_dlygate4sd3_1
-xlate3 late3 late2 vddp vss sg13g2_dlygate4sd3_1
-xlate4 late4 late3 vddp vss sg13g2_dlygate4sd3_1
-xlate5 late5 late4 vddp vss sg13g2_dlygate4sd3_1
-xlate6 late6 late5 vddp vss sg13g2_dlygate4sd3_1
-xlate7 vddp_late late6 vddp vss sg13g2_dlygate4sd3_1
-xreset rst_n_int rst_n awake vddp_ok vddp vss sg13g2_and3_2
-xclamp clamp awake vddp_late vdd vss sg13g2_nand2_2
+* wake sequence on vddp: each ramp only starts once vddp is up, the first
+* releases the reset, the second the wordline clamps; both restart from zero
+* on any sleep, so a short standby still gets the whole sequence
+* the ramps feed the gates directly and both ramps start from always-on gates,
+* because anything buffered on vddp follows vddp high during power-up
+xramp1_p ramp1 sleep vddp vddp sg13_lv_pmos w=0.15u l=1u
+xramp1_n ramp1 sleep vss vss sg13_lv_nmos w=0.3u l=0.13u
+xramp1_c vss ramp1 vss vss sg13_lv_nmos w=3u l=3u
+xramp2_start ramp2_off awake ramp1 vdd vss sg13g2_nand2_1
+xramp2_p ramp2 ramp2_off vddp vddp sg13_lv_pmos w=0.15u l=1u
+xramp2_n ramp2 ramp2_off vss vss sg13_lv_nmos w=0.3u l=0.13u
+xramp2_c vss ramp2 vss vss sg13_lv_nmos w=3u l=3u
+xreset rst_n_int rst_n awake ramp1 vddp vss sg13g2_and3_2
+xclamp clamp awake ramp2 vdd vss sg13g2_nand2_2
 .ends twinport_sleep
