@@ -1,0 +1,184 @@
+"""Access patterns of both ports and the stimulus that drives them into the macro."""
+
+PERIOD_NS = 10.0
+EDGE_PS = 50
+SOURCE_OHMS = 100
+Q_LOAD_FF = 10
+ROWS, WORDS, BITS = 16, 4, 4
+
+
+def column(bit, word):
+    return BITS * bit + word
+
+
+class Access:
+    """One port's operation in one cycle."""
+
+    def __init__(self, kind, row, word, data=None):
+        if kind not in ("read", "write"):
+            raise ValueError(f"unknown access {kind!r}")
+        if not (0 <= row < ROWS and 0 <= word < WORDS):
+            raise ValueError(f"no word {word} in row {row}")
+        if kind == "write" and not (data is not None and 0 <= data < 1 << BITS):
+            raise ValueError(f"write data {data!r} is not a {BITS}-bit word")
+        self.kind, self.row, self.word, self.data = kind, row, word, data
+
+    @property
+    def address(self):
+        return self.row * WORDS + self.word
+
+
+def read(row, word):
+    return Access("read", row, word)
+
+
+def write(row, word, data):
+    return Access("write", row, word, data)
+
+
+class Read:
+    """A read whose word is checked, with the cycle that made it."""
+
+    def __init__(self, port, edge_ns, row, word, value, trim):
+        self.port, self.edge_ns, self.row, self.word = port, edge_ns, row, word
+        self.value, self.trim = value, trim
+
+
+class Pattern:
+    """Cycles of both ports on one in-phase clock, standby windows, and the words expected."""
+
+    def __init__(self, content, trim=7, start_ns=10.0):
+        self.initial = dict(content)
+        self.words = dict(content)
+        self.trim = trim
+        self.trim_steps = [(0.0, trim)]
+        self.cycles = []
+        self.reads = []
+        self.sleep_windows = []
+        self.time_ns = start_ns
+
+    def set_trim(self, code):
+        if not 0 <= code < 8:
+            raise ValueError(f"trim code {code} out of range")
+        self.trim = code
+        # mid-way through the idle half cycle before the next edge
+        self.trim_steps.append((self.time_ns - PERIOD_NS / 4, code))
+
+    def cycle(self, access_a=None, access_b=None):
+        edge = self.time_ns
+        for port, access in (("a", access_a), ("b", access_b)):
+            if access is not None and access.kind == "read":
+                value = self.words[(access.row, access.word)]
+                self.reads.append(Read(port, edge, access.row, access.word, value, self.trim))
+        for access in (access_a, access_b):
+            if access is not None and access.kind == "write":
+                self.words[(access.row, access.word)] = access.data
+        self.cycles.append((edge, access_a, access_b))
+        self.time_ns += PERIOD_NS
+
+    def idle(self, count=1):
+        for _ in range(count):
+            self.cycle()
+
+    def standby(self, sleep_ns, wake_ns):
+        begin = self.time_ns
+        self.sleep_windows.append((begin + PERIOD_NS / 2, begin + PERIOD_NS / 2 + sleep_ns))
+        self.time_ns = begin + PERIOD_NS / 2 + sleep_ns + wake_ns
+
+    @property
+    def stop_ns(self):
+        return self.time_ns
+
+
+def pwl(points):
+    """Steps (time_ns, level) as a PWL body with real edges."""
+    text, last = [], None
+    for time_ns, level in points:
+        if level == last:
+            continue
+        if last is None:
+            text.append(f"0 {level}")
+        else:
+            text.append(f"{time_ns:.3f}n {last}")
+            text.append(f"{time_ns + EDGE_PS / 1000:.3f}n {level}")
+        last = level
+    return " ".join(text)
+
+
+def level(bit, supply="{vdd}"):
+    return supply if bit else "0"
+
+
+def port_stimulus(pattern, port, supply="{vdd}"):
+    """Registered inputs change at the falling edge ahead of their rising edge."""
+    signals = {f"ce{port}": [(0.0, "0")], f"we{port}": [(0.0, "0")]}
+    signals.update({f"addr{port}{bit}": [(0.0, "0")] for bit in range(6)})
+    signals.update({f"d{port}{bit}": [(0.0, "0")] for bit in range(BITS)})
+    clock = [(0.0, "0")]
+    for edge, access_a, access_b in pattern.cycles:
+        access = access_a if port == "a" else access_b
+        setup = edge - PERIOD_NS / 2
+        signals[f"ce{port}"].append((setup, level(access is not None, supply)))
+        if access is not None:
+            signals[f"we{port}"].append((setup, level(access.kind == "write", supply)))
+            for bit in range(6):
+                signals[f"addr{port}{bit}"].append((setup, level((access.address >> bit) & 1, supply)))
+            if access.kind == "write":
+                for bit in range(BITS):
+                    signals[f"d{port}{bit}"].append((setup, level((access.data >> bit) & 1, supply)))
+        clock += [(edge, supply), (edge + PERIOD_NS / 2, "0")]
+    signals[f"clk{port}"] = clock
+    return signals
+
+
+def source(name, points):
+    return [f"v{name} {name}_src 0 pwl({pwl(points)})", f"r{name} {name}_src {name} {SOURCE_OHMS}"]
+
+
+def macro_instance():
+    pins = []
+    for port in "ab":
+        pins += [f"clk{port}", f"ce{port}", f"we{port}"] + [f"addr{port}{b}" for b in range(5, -1, -1)]
+        pins += [f"d{port}{b}" for b in range(BITS - 1, -1, -1)]
+        pins += [f"q{port}{b}" for b in range(BITS - 1, -1, -1)]
+    pins += ["trim2", "trim1", "trim0", "iref", "sleep", "rst_n", "vdd", "0", "twinport"]
+    lines, current = ["xmacro"], "+"
+    for pin in pins:
+        if len(current) + len(pin) > 95:
+            lines.append(current)
+            current = "+"
+        current += " " + pin
+    lines.append(current)
+    return lines
+
+
+def preload(content, supply="{vdd}"):
+    """.ic lines for every storage node, since the cells otherwise start metastable."""
+    lines = []
+    for (row, word), value in sorted(content.items()):
+        for bit in range(BITS):
+            cell = f"xmacro.xarray.xr{row}c{column(bit, word)}"
+            stored = (value >> bit) & 1
+            lines.append(f".ic v({cell}.q)={level(stored, supply)} v({cell}.qb)={level(not stored, supply)}")
+    return lines
+
+
+def stimulus(pattern, supply="{vdd}", iref="dc 10u"):
+    """Supplies, reference, trim, reset, sleep, both ports and the Q loads, then the macro."""
+    lines = [f"vdd vdd 0 {supply}", f"iref 0 iref {iref}"]
+    for bit in range(3):
+        points = [(time_ns, level((code >> bit) & 1, supply)) for time_ns, code in pattern.trim_steps]
+        lines += source(f"trim{bit}", points)
+    lines += source("rst_n", [(0.0, "0"), (2.0, supply)])
+    sleep = [(0.0, "0")]
+    for begin, end in pattern.sleep_windows:
+        sleep += [(begin, supply), (end, "0")]
+    lines += source("sleep", sleep)
+    for port in "ab":
+        for name, points in port_stimulus(pattern, port, supply).items():
+            lines += source(name, points)
+        for bit in range(BITS):
+            lines.append(f"cq{port}{bit} q{port}{bit} 0 {Q_LOAD_FF}f")
+    lines.append("")
+    lines += macro_instance()
+    return lines
