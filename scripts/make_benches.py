@@ -63,7 +63,7 @@ def function_deck():
     lines += preload(pattern.initial)
     lines.append("")
     lines.append(".option klu method=gear reltol=1e-3")
-    lines.append(f".tran 5p {pattern.stop_ns:.1f}n")
+    lines.append(f".tran 50p {pattern.stop_ns:.1f}n")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append(f"save v(vdd) {saved}")

@@ -1,0 +1,37 @@
+* strongarm sense amplifier with output latch
+.subckt twinport_sense dl dlb sae q vddp vss
+
+* tail switch
+xtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u
+
+* input pair, 0.6 um2 each for an offset sigma near 8 mV
+xin_dl inl dl tail vss sg13_lv_nmos w=2.4u l=0.25u
+xin_dlb inr dlb tail vss sg13_lv_nmos w=2.4u l=0.25u
+
+* cross-coupled pair, outl falls when dl is the higher input
+xlat_nl outl outr inl vss sg13_lv_nmos w=1u l=0.2u
+xlat_nr outr outl inr vss sg13_lv_nmos w=1u l=0.2u
+xlat_pl outl outr vddp vddp sg13_lv_pmos w=1u l=0.2u
+xlat_pr outr outl vddp vddp sg13_lv_pmos w=1u l=0.2u
+
+* reset, outputs and both internal nodes high while sae is low
+xrst_outl outl sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+xrst_outr outr sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+xrst_inl inl sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+xrst_inr inr sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+
+* nand latch, holds through reset, set has q high
+* each strongarm output drives the lower gate of its nand, so the two loads match
+xset_pa set outl vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+xset_pb set clear vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+xset_na set clear set_s vss sg13_lv_nmos w=0.5u l=0.13u
+xset_nb set_s outl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclear_pa clear outr vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+xclear_pb clear set vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+xclear_na clear set clear_s vss sg13_lv_nmos w=0.5u l=0.13u
+xclear_nb clear_s outr vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* q driver, 10 fF pin load
+xq_p q clear vddp vddp sg13_lv_pmos w=1.2u l=0.13u
+xq_n q clear vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends twinport_sense
