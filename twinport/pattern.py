@@ -4,7 +4,14 @@ PERIOD_NS = 10.0
 EDGE_PS = 50
 SOURCE_OHMS = 100
 Q_LOAD_FF = 10
+# a uic start holds every internal gate node of the kit's transistors at 0 V for its first
+# tens of ps, which discharges the wake ramps, so power-up replays the wake and the
+# first edge waits t_wake
+POWER_UP_NS = 50.0
+# near the mirror diode at 10 uA; the filter settles the rest within a few ns
+BIAS_PRELOAD_V = 0.5
 ROWS, WORDS, BITS = 16, 4, 4
+COLUMNS = WORDS * BITS
 
 
 def column(bit, word):
@@ -54,6 +61,7 @@ class Pattern:
         self.trim_steps = [(0.0, trim)]
         self.cycles = []
         self.reads = []
+        self.collisions = []
         self.sleep_windows = []
         self.time_ns = start_ns
 
@@ -66,10 +74,15 @@ class Pattern:
 
     def cycle(self, access_a=None, access_b=None):
         edge = self.time_ns
-        for port, access in (("a", access_a), ("b", access_b)):
+        for port, access, other in (("a", access_a, access_b), ("b", access_b, access_a)):
             if access is not None and access.kind == "read":
                 value = self.words[(access.row, access.word)]
-                self.reads.append(Read(port, edge, access.row, access.word, value, self.trim))
+                read = Read(port, edge, access.row, access.word, value, self.trim)
+                # a read of the word that the other port writes returns undefined data
+                if other is not None and other.kind == "write" and other.address == access.address:
+                    self.collisions.append(read)
+                else:
+                    self.reads.append(read)
         for access in (access_a, access_b):
             if access is not None and access.kind == "write":
                 self.words[(access.row, access.word)] = access.data
@@ -85,9 +98,25 @@ class Pattern:
         self.sleep_windows.append((begin + PERIOD_NS / 2, begin + PERIOD_NS / 2 + sleep_ns))
         self.time_ns = begin + PERIOD_NS / 2 + sleep_ns + wake_ns
 
+    def wake_from_standby(self, sleep_ns, wake_ns):
+        """Asleep from power-up, then awake for wake_ns before the first edge."""
+        if self.cycles or self.sleep_windows:
+            raise ValueError("a pattern can start asleep only before its first cycle")
+        self.sleep_windows.append((0.0, sleep_ns))
+        self.time_ns = sleep_ns + wake_ns
+
     @property
     def stop_ns(self):
         return self.time_ns
+
+    @property
+    def first_edges(self):
+        """The first clock edge, and the first after each standby, where wake must be complete."""
+        edges = [edge for edge, _, _ in self.cycles]
+        first = edges[:1]
+        for _, end in self.sleep_windows:
+            first += [edge for edge in edges if edge > end][:1]
+        return first
 
 
 def pwl(points):
@@ -152,14 +181,51 @@ def macro_instance():
     return lines
 
 
-def preload(content, supply="{vdd}"):
+def preload(content, supply="{vdd}", low="0"):
     """.ic lines for every storage node, since the cells otherwise start metastable."""
     lines = []
     for (row, word), value in sorted(content.items()):
         for bit in range(BITS):
             cell = f"xmacro.xarray.xr{row}c{column(bit, word)}"
             stored = (value >> bit) & 1
-            lines.append(f".ic v({cell}.q)={level(stored, supply)} v({cell}.qb)={level(not stored, supply)}")
+            q, qb = (supply, low) if stored else (low, supply)
+            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+    return lines
+
+
+def power_up(supply="{vdd}", bias=BIAS_PRELOAD_V):
+    """.ic lines that start the periphery awake and idle under uic.
+
+    Every node without one starts at 0 V, which would replay the wake sequence
+    from t = 0 and raise every wordline until its nand output has charged.
+    """
+    high = {"vddp", "xsleep.head_mid", "xsleep.awake", "xsleep.ramp1", "xsleep.ramp2", "xsleep.foot_on"}
+    low = {"vssa", "clamp", "xsleep.head_off", "xsleep.ramp2_off"}
+    for port in "ab":
+        high |= {f"xrowdec_{port}.wl{row}_n" for row in range(ROWS)} | {f"xrowdec_{port}.dummy_n"}
+        high |= {f"{line}_{port}{index}" for line in ("bl", "blb") for index in range(BITS * WORDS)}
+        high |= {f"{line}_{port}{bit}" for line in ("dl", "dlb") for bit in range(BITS)}
+        low |= {f"wl_{port}{row}" for row in range(ROWS)} | {f"pre_n_{port}", f"wlen_{port}", f"wren_{port}"}
+    lines = [f".ic v(xmacro.{node})={supply}" for node in sorted(high)]
+    lines += [f".ic v(xmacro.{node})=0" for node in sorted(low)]
+    lines += [f".ic v(iref)={bias}", f".ic v(xmacro.vbn)={bias}"]
+    return lines
+
+
+def asleep(supply="{vdd}", vddp="0", vssa="0.25"):
+    """.ic lines for a macro that has been in standby long enough for vddp and vssa to settle."""
+    high = {"clamp", "xsleep.head_off", "xsleep.ramp2_off"}
+    low = {"rst_n_int", "xsleep.awake", "xsleep.foot_on", "xsleep.ramp1", "xsleep.ramp2", "vbn"}
+    collapsed = set()
+    for port in "ab":
+        high |= {f"{line}_{port}{index}" for line in ("bl", "blb") for index in range(BITS * WORDS)}
+        high |= {f"{line}_{port}{bit}" for line in ("dl", "dlb") for bit in range(BITS)}
+        low |= {f"wl_{port}{row}" for row in range(ROWS)} | {f"pre_n_{port}", f"wlen_{port}", f"wren_{port}"}
+        collapsed |= {f"xrowdec_{port}.wl{row}_n" for row in range(ROWS)} | {f"xrowdec_{port}.dummy_n"}
+    lines = [f".ic v(xmacro.{node})={supply}" for node in sorted(high)]
+    lines += [f".ic v(xmacro.{node})=0" for node in sorted(low)]
+    lines += [f".ic v(xmacro.{node})={vddp}" for node in sorted(collapsed | {"vddp"})]
+    lines += [f".ic v(xmacro.vssa)={vssa}", f".ic v(xmacro.xsleep.head_mid)={supply}", ".ic v(iref)=0"]
     return lines
 
 
@@ -173,6 +239,8 @@ def stimulus(pattern, supply="{vdd}", iref="dc 10u"):
     sleep = [(0.0, "0")]
     for begin, end in pattern.sleep_windows:
         sleep += [(begin, supply), (end, "0")]
+    if pattern.sleep_windows and pattern.sleep_windows[0][0] <= 0:
+        sleep = sleep[1:]
     lines += source("sleep", sleep)
     for port in "ab":
         for name, points in port_stimulus(pattern, port, supply).items():

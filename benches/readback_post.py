@@ -1,0 +1,43 @@
+"""Wrong read bits of a whole-macro bench, from the Q pins that its deck wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from twinport import benches  # noqa: E402
+from twinport.readback import check_awake, misses  # noqa: E402
+from twinport.waveform import WaveformError, load_wrdata, value_at  # noqa: E402
+
+PATTERNS = {"function": benches.function_pattern, "power": benches.power_pattern, "iref_ramp": benches.iref_pattern}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in PATTERNS:
+        print(f"usage: readback_post.py {'|'.join(PATTERNS)}", file=sys.stderr)
+        return 2
+    bench = sys.argv[1]
+    pattern = PATTERNS[bench]()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    names = ["vdd"] + [f"q{port}{bit}" for port in "ab" for bit in range(4)] + ["xmacro.rst_n_int", "xmacro.clamp"]
+    try:
+        data = load_wrdata(folder / f"{bench}.data", [f"v({name})" for name in names])
+        waves = {"time": data["time"]} | {name.removeprefix("xmacro."): data[f"v({name})"] for name in names}
+        supply = value_at(waves["time"], waves["vdd"], 1e-9)
+        check_awake(waves, pattern.first_edges, supply)
+        wrong = misses(waves, pattern.reads, supply)
+    except WaveformError as error:
+        print(f"readback_post: {error}", file=sys.stderr)
+        return 1
+
+    for access, bit, expected, level in wrong:
+        print(f"miss: port {access.port} edge {access.edge_ns:g} ns row {access.row} word {access.word} "
+              f"bit {bit} expected {expected} at {level:.3f} V", file=sys.stderr)
+    print(f"errors = {len(wrong)}")
+    print(f"bits_checked = {4 * len(pattern.reads)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
