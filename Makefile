@@ -11,19 +11,46 @@ PORT_PINS := clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 \
 	d3 d2 d1 d0 go we_q row3 row2 row1 row0 col3 col2 col1 col0 \
 	d_q3 d_q2 d_q1 d_q0 vddp vss
 
-.PHONY: all logic clean
+.PHONY: all deps logic netlists benches test check demo clean
 .DELETE_ON_ERROR:
 
-all: logic
+all: logic netlists benches
+
+# python packages and the tools the machine must provide
+deps:
+	sh scripts/install_deps.sh
+
+# generated netlists and decks, committed with their generators
+netlists:
+	$(PYTHON) scripts/make_netlists.py spice
+
+benches:
+	$(PYTHON) scripts/make_benches.py benches
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs: unit tests, then the whole sign-off, then what is still open
+check: deps
+	$(MAKE) test
+	signoff run signoff/twinport.toml; status=$$?; \
+		echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# the whole macro at the typical corner, words written and read
+demo: deps
+	$(MAKE) all
+	$(PYTHON) scripts/demo.py
 
 logic: $(BUILD)/rtl/twinport_port.v $(BUILD)/spice/twinport_port.spice
 
 # synthesis
-# abc writes its scratch files under TMPDIR, so it is kept inside the build folder
+# abc hangs on a long TMPDIR, so it gets a short scratch folder of its own
 $(BUILD)/rtl/twinport_port.v $(BUILD)/synth/twinport_port.json &: rtl/twinport_port.sv scripts/synth_port.tcl
-	mkdir -p $(BUILD)/rtl $(BUILD)/synth $(BUILD)/tmp
-	LIBERTY=$(LIBERTY) BUILD=$(BUILD) TMPDIR=$(abspath $(BUILD)/tmp) \
-		$(YOSYS) -q -l $(BUILD)/synth/yosys.log -c scripts/synth_port.tcl
+	mkdir -p $(BUILD)/rtl $(BUILD)/synth
+	scratch=$$(mktemp -d) && \
+		LIBERTY=$(LIBERTY) BUILD=$(BUILD) TMPDIR=$$scratch \
+		$(YOSYS) -q -l $(BUILD)/synth/yosys.log -c scripts/synth_port.tcl; \
+		status=$$?; rm -rf $$scratch; exit $$status
 
 # kit-cell netlist with supplies
 $(BUILD)/spice/twinport_port.spice: $(BUILD)/synth/twinport_port.json scripts/spice_supplies.py
