@@ -3,6 +3,8 @@
 PERIOD_NS = 10.0
 EDGE_PS = 50
 SOURCE_OHMS = 100
+IREF_OHMS = "10meg"
+IREF_PIN_FF = 200
 Q_LOAD_FF = 10
 # a uic start holds every internal gate node of the kit's transistors at 0 V for its first
 # tens of ps, which discharges the wake ramps, so power-up replays the wake and the
@@ -231,7 +233,9 @@ def asleep(supply="{vdd}", vddp="0", vssa="0.25"):
 
 def stimulus(pattern, supply="{vdd}", iref="dc 10u"):
     """Supplies, reference, trim, reset, sleep, both ports and the Q loads, then the macro."""
-    lines = [f"vdd vdd 0 {supply}", f"iref 0 iref {iref}"]
+    # the reference leaves through its own output resistance and pin capacitance; a bare
+    # current source with no current leaves the diode node without a defined level
+    lines = [f"vdd vdd 0 {supply}", f"iref 0 iref {iref}", f"riref iref 0 {IREF_OHMS}", f"ciref iref 0 {IREF_PIN_FF}f"]
     for bit in range(3):
         points = [(time_ns, level((code >> bit) & 1, supply)) for time_ns, code in pattern.trim_steps]
         lines += source(f"trim{bit}", points)
