@@ -11,21 +11,35 @@ PORT_PINS := clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 \
 	d3 d2 d1 d0 go we_q row3 row2 row1 row0 col3 col2 col1 col0 \
 	d_q3 d_q2 d_q1 d_q0 vddp vss
 
-.PHONY: all deps logic netlists benches test check demo clean
+.PHONY: all deps logic generated netlists benches test check demo clean
 .DELETE_ON_ERROR:
 
-all: logic netlists benches
+GENERATED_SPICE := twinport.spice twinport_array.spice
+GENERATED_BENCHES := function.sp power.sp iref_ramp.sp leakage.sp
+
+all: logic generated
 
 # python packages and the tools the machine must provide
 deps:
 	sh scripts/install_deps.sh
 
 # generated netlists and decks, committed with their generators
+# make generated writes fresh copies into the build folder, which the sign-off compares
+# with the committed ones; make netlists and make benches renew the committed ones
 netlists:
 	$(PYTHON) scripts/make_netlists.py spice
 
 benches:
 	$(PYTHON) scripts/make_benches.py benches
+
+generated:
+	mkdir -p $(BUILD)/generated/spice $(BUILD)/generated/benches
+	$(PYTHON) scripts/make_netlists.py $(BUILD)/generated/spice
+	$(PYTHON) scripts/make_benches.py $(BUILD)/generated/benches
+	@for file in $(GENERATED_SPICE); do cmp -s spice/$$file $(BUILD)/generated/spice/$$file || \
+		echo "note: spice/$$file differs from its generator's output, run make netlists"; done
+	@for file in $(GENERATED_BENCHES); do cmp -s benches/$$file $(BUILD)/generated/benches/$$file || \
+		echo "note: benches/$$file differs from its generator's output, run make benches"; done
 
 test: all
 	$(PYTHON) -m pytest -q tests
