@@ -1,8 +1,8 @@
 sa_offset: sense-amplifier input offset behind its column mux, one mismatch sample
-* offset_mv is the split v(dl) - v(dlb) at the amplifier inputs at which the decision
-* turns from 0 to 1, found by bisection inside the sample (positive: dl must lead)
+* offset_mv is the static split v(dl) - v(dlb) at which the decision turns from 0 to 1,
+* found by bisection inside the sample; it is positive when dl must sit above dlb to read 1
 * prints offset_mv; every corner, 40 mismatch samples
-* about 2.5 s CPU a sample (14 transients)
+* 2.3 to 3.3 s CPU a sample (14 transients, ss and fs the slowest)
 
 .param settle = 0.3n
 .param tstop = 1.8n

@@ -2,7 +2,7 @@ snm: read static noise margin of one cell, both wordlines high, bitlines at vdd
 * each storage node is forced in turn and the other one read, and benches/snm_post.py
 * takes the largest square in the smaller lobe of the butterfly
 * prints snm_mv (from the post script); every corner, 100 mismatch samples
-* about 0.5 s CPU a sample
+* 0.3 to 0.5 s CPU a sample in ngspice
 
 vdd vdd 0 {vdd}
 

@@ -2,7 +2,7 @@ write_margin: bitline write margin of one cell, the other port's wordline high
 * the bitline level at which the cell flips, for a 0 and a 1 written through port A
 * and through port B, while the other port's pass gates hold on to bitlines at vdd
 * prints flip_a0, flip_a1, flip_b0, flip_b1 in V and margin_mv, the least of the four
-* every corner, 100 mismatch samples; about 1.3 s CPU a sample
+* every corner, 100 mismatch samples; 1.1 to 1.9 s CPU a sample
 
 .param state = {vdd}
 

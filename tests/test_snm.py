@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from twinport.snm import butterfly_lobes, read_columns, read_snm
+from twinport.snm import butterfly_lobes, check_sweep, read_columns, read_snm
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = 1.2
@@ -47,8 +47,16 @@ def write_wrdata(path, forced_name, read_name, forced, read):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_post(folder):
+def write_both_sweeps(folder, qb_read, q_read, sweep=SWEEP):
+    write_wrdata(folder / "read_q_forced.txt", "v(xcell.q)", "v(xcell.qb)", sweep, qb_read)
+    write_wrdata(folder / "read_qb_forced.txt", "v(xcell.qb)", "v(xcell.q)", sweep, q_read)
+
+
+def run_post(folder, supply=str(SUPPLY)):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
+    if supply is not None:
+        environment["SIGNOFF_VDD"] = supply
     return subprocess.run(
         [sys.executable, str(ROOT / "benches" / "snm_post.py")],
         cwd=ROOT, env=environment, capture_output=True, text=True,
@@ -145,6 +153,44 @@ def test_post_fails_on_a_garbled_sweep(tmp_path):
     assert "snm_mv" not in result.stdout
 
 
+def test_post_fails_without_the_supply(tmp_path):
+    write_both_sweeps(tmp_path, inverter(SWEEP, 0.4, 0.6), inverter(SWEEP, 0.5, 0.7))
+    for supply in (None, "", "1.2 V"):
+        result = run_post(tmp_path, supply)
+        assert result.returncode != 0
+        assert "snm_mv" not in result.stdout
+
+
+def test_post_fails_on_a_sweep_short_of_the_supply(tmp_path):
+    write_both_sweeps(tmp_path, inverter(SWEEP, 0.4, 0.6), inverter(SWEEP, 0.5, 0.7))
+    assert run_post(tmp_path, "1.2").returncode == 0
+    for supply in ("1.08", "1.32"):
+        result = run_post(tmp_path, supply)
+        assert result.returncode != 0
+        assert "sweep runs from" in result.stderr
+
+
+def test_post_fails_on_a_truncated_sweep(tmp_path):
+    write_both_sweeps(tmp_path, inverter(SWEEP, 0.4, 0.6), inverter(SWEEP, 0.5, 0.7))
+    lines = (tmp_path / "read_qb_forced.txt").read_text().splitlines()
+    (tmp_path / "read_qb_forced.txt").write_text("\n".join(lines[:900]) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "snm_mv" not in result.stdout
+
+
+def test_post_fails_on_the_first_sweep_written_twice(tmp_path):
+    # a second sweep that failed leaves the first plot, which wrdata writes under swapped names
+    qb_read = inverter(SWEEP, 0.4, 0.6)
+    write_wrdata(tmp_path / "read_q_forced.txt", "v(xcell.q)", "v(xcell.qb)", SWEEP, qb_read)
+    lines = [" v-sweep        v(xcell.qb)    v(xcell.q)"]
+    lines += [f" {x:.7e}  {y:.7e}  {x:.7e}" for x, y in zip(SWEEP, qb_read)]
+    (tmp_path / "read_qb_forced.txt").write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "off its sweep" in result.stderr
+
+
 def test_ngspice_wrdata_layout():
     # three rows as ngspice writes them with wr_singlescale and wr_vecnames
     path = ROOT / "tests" / "cases" / "snm_wrdata_format.txt"
@@ -177,6 +223,26 @@ def test_solver_noise_is_tolerated():
 def test_malformed_curve_is_refused(forced, read):
     with pytest.raises(ValueError):
         read_snm(forced, read, SWEEP, inverter(SWEEP, 0.5, 0.7))
+
+
+def test_sweep_that_tracks_its_source_is_accepted():
+    check_sweep(SWEEP, SWEEP + 2e-7, SUPPLY)
+
+
+@pytest.mark.parametrize("sweep, forced, supply", [
+    (SWEEP, SWEEP + 2e-3, SUPPLY),
+    (SWEEP, SWEEP[::-1], SUPPLY),
+    (SWEEP, SWEEP, 1.08),
+    (SWEEP, SWEEP, 2 * SUPPLY),
+    (SWEEP[:900], SWEEP[:900], SUPPLY),
+    (SWEEP + 0.01, SWEEP + 0.01, SUPPLY),
+    (SWEEP, SWEEP[:-1], SUPPLY),
+    (SWEEP, np.where(SWEEP > 0.9, np.nan, SWEEP), SUPPLY),
+    (SWEEP, SWEEP, 0.0),
+])
+def test_sweep_off_its_source_or_range_is_refused(sweep, forced, supply):
+    with pytest.raises(ValueError):
+        check_sweep(sweep, forced, supply)
 
 
 def test_missing_file_raises(tmp_path):

@@ -32,6 +32,25 @@ def read_columns(path, names):
     return [table[:, header.index(name)] for name in names]
 
 
+def check_sweep(sweep, forced, supply, tolerance=1e-3):
+    """Refuse a forced-node sweep that is not the one named, or that stops short.
+
+    The forced node must follow the swept source within tolerance, and the sweep
+    must run from 0 V to the supply.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    forced = np.asarray(forced, dtype=float)
+    if sweep.ndim != 1 or sweep.shape != forced.shape or sweep.size < 2:
+        raise ValueError("a sweep needs two equal one-dimensional arrays of two points or more")
+    if not supply > 0:
+        raise ValueError(f"supply of {supply} V")
+    if abs(sweep[0]) > tolerance or abs(sweep[-1] - supply) > tolerance:
+        raise ValueError(f"sweep runs from {sweep[0]:.4g} to {sweep[-1]:.4g} V, not from 0 to {supply:.4g} V")
+    error = np.max(np.abs(forced - sweep))
+    if not error <= tolerance:
+        raise ValueError(f"forced node is up to {error:.3g} V off its sweep")
+
+
 def _transfer_curve(forced, read, tolerance):
     forced = np.asarray(forced, dtype=float)
     read = np.asarray(read, dtype=float)
