@@ -3,12 +3,14 @@ wordline_order: wordline enable against the new row address, port a path
 * that change all four row bits (15 and 0, 5 and 10), each once as a read and once as a write
 * prints old_wordline_mv, the highest level of the previous row's wordline in the next access,
 * and wlen_lead_ps, the least time from the later new predecoded input to wlen, both at half supply
-* every corner, no mismatch samples, about 40 s of cpu a run
+* every corner, no mismatch samples, 40 to 50 s of cpu a run
 
 vdd vdd 0 {vdd}
 
 * bias, code 7
 iref 0 iref dc 10u
+riref iref 0 10meg
+ciref iref 0 200f
 xbias iref vbn 0 twinport_bias
 cvbn vbn 0 20f
 vtrim trim_src 0 dc {vdd}
