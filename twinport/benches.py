@@ -77,7 +77,7 @@ def power_pattern(warm_up=2, cycles=8):
 
 
 def iref_pattern(cycles=10):
-    """Back-to-back reads on both ports, each read moving every bit of its port's Q."""
+    """Back-to-back reads on both ports from the first edge, each moving every bit of its port's Q."""
     content = initial_content()
     content[(6, 0)], content[(6, 1)] = 0x5, 0xA
     content[(11, 2)], content[(11, 3)] = 0x3, 0xC
