@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work started, and again later from the
-specification and the plan alone. Every finding below was reworked into the
-plan. The table gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. A finding whose part is not
-built yet is covered by a row of the pending list, named in the last column.
+The plan was reviewed before design work started, and again from the
+specification and the plan alone (cases C1 to C3). The first cut was then
+read as a netlist and its typical run repeated (F1 to F7), and the planned
+change of the sense timing was read once more (G1 to G3). The table gives the
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. A finding whose part is not built yet is covered by a row
+of the pending list, named in the last column. F4, F5 and G1 to G3 belong to
+the redesign of the sense timing, which is not done yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,32 +99,101 @@ built yet is covered by a row of the pending list, named in the last column.
      - Re-split after R8.
      - leakage bench
    * - C1
-     - WLEN came from the raw clock while the row arrives from the port
-       registers later, so the previous row opened first and a write could
-       corrupt it.
+     - WLEN could rise before the new row reached the NAND3 gates, so a
+       write after an access to row 15 would open row 15 for a moment.
      - breaks function
-     - WLEN and WREN are launched by the port logic's go register, which has
-       the same clock-to-output as the row register, and pass a copy of the
-       predecoder before they reach the NAND3 gates. The function and trim
-       benches change rows between accesses.
-     - function bench, trim bench; flow constraint pending with the flow
+     - None needed. WLEN and WREN start from the port logic's go register,
+       which has the clock-to-output of the row registers, and pass a copy
+       of the predecoder. The wordline_order bench changes all four row
+       bits on reads and writes. WLEN follows the last predecoded input by
+       62.5 ps at ff and 148 ps at ss, and the old row stays under 1 mV. The
+       synthesised logic has no clock tree, so 60 ps is the skew budget that
+       the placed port logic must keep.
+     - wordline_order bench (wordline_order_lead, wordline_order_glitch) at
+       every corner; function pattern (row 15 to 0 write, read-back); the
+       flow constraint is pending with the flow
    * - C2
      - A write on one port and a read on the other in the same column and
-       different rows couple rail-to-rail swing into the floating bitlines
-       of the read, and no bench tried it at the trimmed code.
+       another row couple rail-to-rail swing into the read bitlines, and no
+       bench tried it at the trimmed code.
      - costs margin
-     - Port a and port b bitlines are separated by a VSS shield in the
-       intended layout, and the array carries the remaining coupling as an
-       estimate. The trim and function patterns include opposite-data writes
-       in the same column and another row.
-     - trim bench, function bench; the sweep of the write edge across the
-       sensing window is pending
+     - The array carries 0.4 fF of coupling between the two ports' bitlines,
+       what is left with a VSS shield in the intended cell. The function and
+       trim patterns write opposite data in the read column of another row
+       on the other port.
+     - function bench, trim bench; the sweep of the other port's clock
+       across the sensing window is pending
    * - C3
      - At wake a wordline could rise onto discharged bitlines while VDDP
-       ramps, and overwrite retained data.
+       ramps, and a timer without reset could start with WLEN high.
      - breaks retention
-     - The timers hold no state of their own, so reset of the go register
-       keeps WLEN and WREN low. Precharge stays on through standby, so the
-       bitlines never leave VDD, and the wordline clamps are released last,
-       after VDDP is up and reset is released.
-     - sleep and wake with read-back in the function bench
+     - None needed. The timers hold no state of their own, and the go
+       register is held in reset until the first wake ramp, so WLEN and WREN
+       stay low. Precharge is on whenever go is low, from VDD, so the bitlines
+       never leave VDD in standby. The wordline clamps are released last.
+     - leakage bench: highest wordline during wake (wake_wordline) and every
+       cell read at the end of t_wake (wake_retention), at every corner;
+       function bench sleep and wake with read-back
+   * - F1
+     - The function bench compared with ``<`` and ``>`` in the ngspice
+       control language, where they are redirections, so 4 wrong bits
+       printed 14.4.
+     - breaks function rows
+     - Wrong bits are counted by a post script as an integer, each bit judged
+       within 20% of its rail.
+     - tests/test_readback.py (known answers); function bench
+   * - F2
+     - The function pattern judged a read of the word that the other port
+       wrote in the same cycle.
+     - breaks function_typical
+     - The pattern finds collisions and leaves them unjudged, reads the row
+       back afterwards, and keeps the legal read beside the other port's
+       write to another word.
+     - tests/test_readback.py; function bench
+   * - F3
+     - The trim bench capped the time step at 5 ps, hours a corner.
+     - breaks trim rows in CI
+     - A larger maximum step, and a search that stops at the first passing
+       code.
+     - trim bench CPU time in the README
+   * - F4
+     - Three fixed gates between the delay line and SAE take more than the
+       whole trim range, so every die keeps code 1.
+     - loses the technique
+     - Redesign of the sense timing.
+     - trim bench at tt and ss; pending
+   * - F5
+     - The wordline stays open 0.9 to 1.3 ns after SAE and precharge starts
+       before it falls.
+     - costs margin and power
+     - Redesign of the sense timing.
+     - a row of the wordline-to-precharge gap; pending
+   * - F6
+     - The whole-macro operating point cost a third of the run.
+     - costs CI time
+     - The benches start with ``uic`` from preloaded cells and periphery.
+     - bench CPU times in the README
+   * - F7
+     - Generated netlists named make targets that did not exist.
+     - minor
+     - ``make netlists`` and ``make benches`` renew the committed copies,
+       and ``make generated`` writes fresh ones that the sign-off compares.
+     - signoff rebuilt check
+   * - G1
+     - One stage after the delay line still leaves a fixed floor of 320 to
+       400 ps at ss, so code 0 would not fail.
+     - loses the technique
+     - Redesign of the sense timing.
+     - trim bench at tt and ss; pending
+   * - G2
+     - A ``uic`` start replays the wake, so early edges are dropped.
+     - breaks function rows
+     - Power-up is treated as a wake: the first edge comes t_wake after it,
+       and a run fails if reset or the clamps are active at its first edge.
+     - readback check in the function, power and iref_ramp benches; trim
+       bench
+   * - G3
+     - With a weak IREF, SAE can fire a second time after precharge.
+     - breaks function
+     - Redesign of the sense timing: SAE set once a read.
+     - iref_ramp bench (one SAE a read is pending)
