@@ -54,3 +54,53 @@ Initial condition on a port name
 An ``.ic`` on ``xmacro.iref`` made ngspice warn that the node does not exist,
 and signoff voids a run on such a warning. A port of an instance is named by
 the net outside it, so the reference pin is preloaded as ``iref``.
+
+Reference pin at low current
+----------------------------
+
+With IREF at or near 0 A the whole-macro runs stopped on a time step that was
+too small, at the reference pin: the iref_ramp run at tt at the first edge,
+and the leakage run at ss as the macro woke. Two changes were needed. The
+reference now leaves the bench through 10 Mohm and 200 fF, as it would from
+an off-macro source, since a bare current source with no current leaves the
+diode node without a defined level. That alone was not enough in the full
+macro, so the two benches that run with a starved bias use ``reltol=1e-4``,
+which got both through. A deck of the bias and two delay lines alone did not
+fail at ``reltol=2e-3``, so the cause lies in the full matrix, and the other
+whole-macro benches stay at ``1e-3`` for their CPU time. The iref_ramp run at
+tt took 8.6 CPU minutes at the tighter tolerance.
+
+Sense-amplifier offset over its budget
+--------------------------------------
+
+The offset sigma of the StrongARM behind its mux is 13.6 mV at ss and up to
+22.6 mV at ff (40 samples a corner), against the 8 mV of the plan. Turning
+mismatch on for one group at a time at tt (20 samples) gave 14.9 mV from the
+cross-coupled NMOS pair (1/0.2 um), 6.5 mV from the input pair and about 2 mV
+from each of the mux, output latch and reset devices. With its inputs near
+VDD the input pair is overdriven and gives less than unity gain ahead of the
+latch, so the latch's own mismatch dominates. Wider latch devices (2/0.4 um)
+with a doubled input pair brought ff to 13.8 mV but slowed the latch from 110
+to 134 ps at ss. The amplifier is left as it is for now, and the split at
+sense enable must reach 82 mV (ss) to 136 mV (ff) for six sigma. This is open
+in the pending list under the goal split_over_offset_sigma.
+
+Offset bench
+------------
+
+The first offset bench searched only +-60 mV, 3.3 sigma at tt, and one
+sample sat at -53 mV. It now searches +-200 mV in 12 halvings. At ss one
+sample lay within 0.01 mV of its trip point, where both latch outputs dipped
+through the NAND threshold before one recovered, and q had not settled by the
+end of the run. The decision is now taken from the latch outputs, and q is
+judged only at the two ends of the bracket. Every result is set to a failing
+value before each transient, because a ``let`` that reads a missing vector
+keeps the old value.
+
+Read SNM post script
+--------------------
+
+If the second sweep of the SNM bench fails, ``wrdata`` writes the first sweep
+again under swapped names, and a sweep that stops short of the supply would
+still have given a figure. The post script now requires the forced node to
+follow its sweep within 1 mV from 0 V to the supply.

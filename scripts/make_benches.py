@@ -76,7 +76,7 @@ def iref_ramp_deck():
         [f"IREF rises from 0 to 10 uA between {IREF_RAMP_NS[0]:g} and {IREF_RAMP_NS[1]:g} ns under reads on both",
          "ports at code 7; the falling clock must fire sense enable while the delay",
          "line is starved, so every read is judged; prints errors and bits_checked;",
-         "tt; 12 CPU minutes, at the tolerance that the starved bias needs"],
+         "tt; 9 CPU minutes, at the tolerance that the starved bias needs"],
         iref_pattern(), "iref_ramp", iref=IREF_RAMP, bias=0, reltol="1e-4")
 
 
