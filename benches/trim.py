@@ -1,10 +1,19 @@
 #!/usr/bin/env python3
-"""Production trim of the sense delay on transistors, then a read at the kept code.
+"""trim: production trim of the sense delay on transistors, then a read at the kept code.
 
-Run by signoff once per corner and sample, in $SIGNOFF_DIR.
+Whole macro from a preloaded power-up (uic). The search is one transient at
+1.08 V that steps TRIM up from code 0, five cycles on row 15 word 3 for each
+code, and is stopped after the first code without a wrong bit. The kept code
+is that one plus one step. A second transient at the corner's VDD reads both
+values on both ports at the kept code and prints code, read_access_ns,
+split_mv, split_balance and pattern_errors. A failed trim prints none of them
+and exits with 1. Every corner, one sample each. CPU with code 0 passing is 5
+minutes for the search and 7 for the read at tt, 5 and 8 at ss, and each
+further code adds about 4.5 minutes to the search at ss.
 """
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,155 +21,263 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from twinport.pattern import BITS, ROWS, WORDS, Pattern, preload, read, stimulus, write  # noqa: E402
+from twinport.pattern import (BITS, POWER_UP_NS, ROWS, WORDS, Pattern, power_up, preload, read,  # noqa: E402
+                              stimulus, write)
+from twinport.read_timing import read_timing, stale_rows  # noqa: E402
+from twinport.readback import SAMPLE_AFTER_NS, check_awake, misses  # noqa: E402
 from twinport.trim import CODES, TrimFailure, keep_code  # noqa: E402
-from twinport.waveform import crossing, load_wrdata, value_at, worst_split  # noqa: E402
+from twinport.waveform import load_wrdata, worst_split  # noqa: E402
 
 TRIM_VDD = 1.08
 WORST_ROW, WORST_WORD = 15, 3
-NEAR_ROW = 7
+# every address bit differs between the two rows, so a late deselect of either shows
+OTHER_ROW = WORST_ROW ^ (ROWS - 1)
+NEIGHBOUR_WORD = 2
 PATTERN = 0x5
-SAMPLE_AFTER_NS = 9.0
+
+# At reltol=1e-3, SAE came 20 to 35 ps late against reltol=1e-4 or a 10 ps step,
+# about one trim code, and the search at ss stopped on a timestep too small at
+# iref. At 1e-4 a maximum step of 50 ps to 0.5 ns moves no figure by 1 ps or 1 mV.
+OPTIONS = ".option klu method=gear reltol=1e-4"
+MAX_STEP = "0.2n"
+
+MARK = "trim-segment-done"
 
 
 def content(value):
     words = {(row, word): (row * 7 + word * 5 + 3) % 16 for row in range(ROWS) for word in range(WORDS)}
     words[(WORST_ROW, WORST_WORD)] = value
     words[(WORST_ROW, 0)] = value ^ 0xF
+    words[(OTHER_ROW, WORST_WORD)] = value ^ 0xF
     return words
 
 
-def worst_word_pair(pattern, value):
-    """Both values on both ports, each read beside a write of the other port.
+def search_group(pattern, value):
+    """Both values on both ports at one code, each read straight after its port was on the other row.
 
-    Port b's reads share their column with port a's write of opposite data to
-    another row, the strongest bitline coupling the address map allows.
+    The other row's word in the same column holds the opposite data at every
+    read, so a wordline that is slow to close pulls the read the wrong way.
     """
     inverse = value ^ 0xF
-    pattern.cycle(read(WORST_ROW, WORST_WORD), write(WORST_ROW, 2, inverse))
-    pattern.cycle(write(NEAR_ROW, WORST_WORD, inverse), read(WORST_ROW, WORST_WORD))
-    pattern.cycle(write(WORST_ROW, WORST_WORD, inverse), write(WORST_ROW, 1, value))
-    pattern.cycle(read(WORST_ROW, WORST_WORD), write(WORST_ROW, 2, value))
-    pattern.cycle(write(NEAR_ROW, WORST_WORD, value), read(WORST_ROW, WORST_WORD))
+    pattern.cycle(write(OTHER_ROW, WORST_WORD, inverse), write(OTHER_ROW, NEIGHBOUR_WORD, inverse))
+    pattern.cycle(read(WORST_ROW, WORST_WORD), read(WORST_ROW, WORST_WORD))
+    pattern.cycle(write(OTHER_ROW, WORST_WORD, value), write(WORST_ROW, WORST_WORD, inverse))
+    pattern.cycle(read(WORST_ROW, WORST_WORD), write(OTHER_ROW, WORST_WORD, value))
+    pattern.cycle(write(WORST_ROW, NEIGHBOUR_WORD, value), read(WORST_ROW, WORST_WORD))
     return inverse
 
 
 def search_pattern():
-    pattern = Pattern(content(PATTERN), trim=0)
+    pattern = Pattern(content(PATTERN), trim=0, start_ns=POWER_UP_NS)
     value = PATTERN
     for code in range(CODES):
         if code:
             pattern.set_trim(code)
-        value = worst_word_pair(pattern, value)
+        value = search_group(pattern, value)
     return pattern
 
 
 def read_pattern(code):
-    pattern = Pattern(content(PATTERN), trim=code)
-    # both outputs start from the inverse, so every bit of the first reads moves
-    pattern.cycle(read(WORST_ROW, 0), read(WORST_ROW, 0))
-    worst_word_pair(pattern, PATTERN)
+    """Each port reads both values with the other port writing the same row, and once beside a same-column write."""
+    pattern = Pattern(content(PATTERN), trim=code, start_ns=POWER_UP_NS)
+    value, inverse = PATTERN, PATTERN ^ 0xF
+
+    # both outputs start from the inverse, so every bit of the first judged reads moves
+    pattern.cycle(read(OTHER_ROW, WORST_WORD), read(OTHER_ROW, WORST_WORD))
+
+    pattern.cycle(read(WORST_ROW, WORST_WORD), write(WORST_ROW, NEIGHBOUR_WORD, inverse))
+    pattern.cycle(write(OTHER_ROW, WORST_WORD, inverse), write(OTHER_ROW, 1, value))
+    pattern.cycle(write(WORST_ROW, NEIGHBOUR_WORD, inverse), read(WORST_ROW, WORST_WORD))
+
+    pattern.cycle(write(WORST_ROW, WORST_WORD, inverse), write(OTHER_ROW, WORST_WORD, value))
+    pattern.cycle(write(OTHER_ROW, WORST_WORD, value), read(WORST_ROW, WORST_WORD))
+    pattern.cycle(read(WORST_ROW, WORST_WORD), write(WORST_ROW, NEIGHBOUR_WORD, value))
     return pattern
 
 
-def probes():
+def judged(pattern):
+    return [access for access in pattern.reads if (access.row, access.word) == (WORST_ROW, WORST_WORD)]
+
+
+def check_pattern(pattern):
+    stale = stale_rows(pattern, judged(pattern))
+    if stale:
+        edges = ", ".join(f"{access.port} at {access.edge_ns:g} ns" for access in stale)
+        raise RuntimeError(f"judged reads without a row change before them: {edges}")
+
+
+def probes(with_lines):
     names = [f"q{port}{bit}" for port in "ab" for bit in range(BITS)]
-    names += ["clka", "clkb", "xmacro.sae_a", "xmacro.sae_b"]
-    names += [f"xmacro.{line}_{port}{bit}" for port in "ab" for bit in range(BITS) for line in ("dl", "dlb")]
+    names += ["clka", "clkb", "xmacro.sae_a", "xmacro.sae_b", "xmacro.rst_n_int", "xmacro.clamp"]
+    if with_lines:
+        names += [f"xmacro.{line}_{port}{bit}" for port in "ab" for bit in range(BITS) for line in ("dl", "dlb")]
     return names
 
 
-def deck(pattern, supply, data_file):
+def saved(with_lines):
+    return " ".join(f"v({name})" for name in probes(with_lines))
+
+
+def deck(title, notes, pattern, supply, control):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = ["trim: sense delay search and read", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'spice' / 'twinport.spice'}"]
+    lines = [title] + [f"* {note}" for note in notes] + [
+        f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'twinport.spice'}", ""]
     lines += stimulus(pattern, supply=supply)
+    lines.append("")
     lines += preload(pattern.initial, supply=supply)
-    lines += [".option klu method=gear reltol=1e-3", f".tran 5p {pattern.stop_ns:.1f}n", ".control",
-              "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(f"v({name})" for name in probes()), "run",
-              f"wrdata {data_file} " + " ".join(f"v({name})" for name in probes()), ".endc", ".end"]
+    lines += power_up(supply=supply)
+    lines += ["", OPTIONS, f".tran 50p {pattern.stop_ns:.1f}n 0 {MAX_STEP} uic"]
+    lines += control + [".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, pattern, supply, folder):
-    deck_file = folder / f"{name}.sp"
-    data_file = folder / f"{name}.data"
-    deck_file.write_text(deck(pattern, supply, data_file.name))
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck_file}, see {name}.log")
-    waves = load_wrdata(data_file, [f"v({name})" for name in probes()])
-    return {key.removeprefix("v(").removesuffix(")"): value for key, value in waves.items()}
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def bit_errors(waves, pattern, supply):
-    """Wrong Q bits per trim code, sampled just before the next edge."""
+def waves_of(data_file, with_lines):
+    names = [f"v({name})" for name in probes(with_lines)]
+    waves = load_wrdata(data_file, names)
+    return {"time": waves["time"]} | {
+        probe.removeprefix("xmacro."): waves[name] for probe, name in zip(probes(with_lines), names)}
+
+
+def check_reached(waves, stop_ns, name):
+    # ngspice goes on to wrdata after a transient that gave up
+    end = waves["time"][-1] * 1e9
+    if end < stop_ns - 1e-3:
+        raise RuntimeError(f"{name} transient ended at {end:.2f} ns, short of {stop_ns:.1f} ns, see {name}.log")
+
+
+def group_end_ns(pattern, code):
+    last = max(access.edge_ns for access in pattern.reads if access.trim == code)
+    return last + SAMPLE_AFTER_NS + 0.5
+
+
+def search(folder):
+    """Wrong bits per code, from one transient that ngspice pauses after each code's group.
+
+    The transient goes on to the next code only while no code has passed, the
+    way a tester steps the code, so a die that passes early costs one group.
+    """
+    pattern = search_pattern()
+    check_pattern(pattern)
+    text = deck("trim search: sense delay codes from 0 up at 1.08 V",
+                ["wrong Q bits per code, TRIM stepped up between groups on row 15 word 3, both ports",
+                 "run by benches/trim.py in ngspice -p, paused after each code and stopped at the first pass",
+                 "every corner, one sample; 5 CPU minutes to code 0 and about 4.5 more a code at ss"],
+                pattern, f"{TRIM_VDD}", [])
+    (folder / "search.sp").write_text(text)
+    data_file = folder / "search.data"
+    data_file.unlink(missing_ok=True)
+
     errors = {}
-    for access in pattern.reads:
-        for bit in range(BITS):
-            level = value_at(waves["time"], waves[f"q{access.port}{bit}"], (access.edge_ns + SAMPLE_AFTER_NS) * 1e-9)
-            wrong = (level > supply / 2) != bool((access.value >> bit) & 1)
-            errors[access.trim] = errors.get(access.trim, 0) + int(wrong)
+    before = cpu_minutes()
+    with open(folder / "search.log", "w") as log:
+        session = subprocess.Popen(["ngspice", "-p", "search.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+        def send(commands):
+            session.stdin.write("\n".join(commands + [f"echo {MARK}"]) + "\n")
+            session.stdin.flush()
+            for line in session.stdout:
+                log.write(line)
+                if line.strip() == MARK:
+                    return
+            raise RuntimeError("ngspice ended during the search, see search.log")
+
+        try:
+            send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved(False)}"])
+            for code in range(CODES):
+                stop = group_end_ns(pattern, code)
+                send(["delete all", f"stop when time gt {stop:.1f}n", "resume" if code else "run",
+                      f"wrdata {data_file.name} {saved(False)}"])
+                waves = waves_of(data_file, False)
+                check_reached(waves, stop, "search")
+                check_awake(waves, [edge for edge, _, _ in pattern.cycles if edge < stop], TRIM_VDD)
+                reads = [access for access in pattern.reads if access.trim == code]
+                errors[code] = len(misses(waves, reads, TRIM_VDD))
+                if errors[code] == 0:
+                    break
+            session.stdin.write("quit\n")
+            session.stdin.close()
+            for line in session.stdout:
+                log.write(line)
+        finally:
+            if session.poll() is None:
+                session.kill()
+            session.wait()
+    print(f"search: {cpu_minutes() - before:.1f} CPU minutes", file=sys.stderr)
     return errors
 
 
-def read_figures(waves, pattern, supply):
-    """Clock to Q of every bit that moves, and the split at the StrongARM gates at SAE."""
-    time = waves["time"]
-    access_times, splits, previous = [], {}, {}
-    for access in pattern.reads:
-        edge = access.edge_ns * 1e-9
-        end = edge + 10e-9
-        clock = crossing(time, waves[f"clk{access.port}"], supply / 2, True, edge - 1e-9, end)
-        sense = crossing(time, waves[f"xmacro.sae_{access.port}"], supply / 2, True, clock, end)
-        for bit in range(BITS):
-            stored = (access.value >> bit) & 1
-            q = waves[f"q{access.port}{bit}"]
-            if previous.get((access.port, bit)) not in (None, stored):
-                valid = crossing(time, q, supply / 2, bool(stored), clock, end)
-                access_times.append(valid - clock)
-            previous[(access.port, bit)] = stored
-            dl = value_at(time, waves[f"xmacro.dl_{access.port}{bit}"], sense)
-            dlb = value_at(time, waves[f"xmacro.dlb_{access.port}{bit}"], sense)
-            # a stored 1 discharges the bar line
-            line = f"{'blb' if stored else 'bl'}_{access.port}"
-            split = (dl - dlb) if stored else (dlb - dl)
-            splits[line] = min(splits.get(line, float("inf")), split)
-    if not access_times:
-        raise RuntimeError("no read moved Q, so no access time was taken")
-    return max(access_times), splits
+def simulate_read(folder, code):
+    pattern = read_pattern(code)
+    check_pattern(pattern)
+    data = "read.data"
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"save {saved(True)}", "run", f"wrdata {data} {saved(True)}", ".endc"]
+    text = deck(f"trim read: both values on both ports at code {code}",
+                ["clock to Q, split at the StrongARM gates at SAE and wrong Q bits, at the corner's VDD",
+                 "benches/trim.py prints read_access_ns, split_mv, split_balance and pattern_errors",
+                 "every corner, one sample; 7 CPU minutes at tt, 8 at ss"], pattern, "{vdd}", control)
+    (folder / "read.sp").write_text(text)
+    (folder / data).unlink(missing_ok=True)
+    before = cpu_minutes()
+    with open(folder / "read.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "read.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    print(f"read: {cpu_minutes() - before:.1f} CPU minutes", file=sys.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on read.sp (exit {result.returncode}), see read.log")
+    waves = waves_of(folder / data, True)
+    check_reached(waves, pattern.stop_ns, "read")
+    return pattern, waves
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-
-    search = search_pattern()
-    waves = simulate("search", search, f"{TRIM_VDD}", folder)
-    errors = bit_errors(waves, search, TRIM_VDD)
-    passes = [errors.get(code, 1) == 0 for code in range(CODES)]
-    print("search_errors = " + " ".join(str(errors.get(code, -1)) for code in range(CODES)), file=sys.stderr)
+def run(folder, supply):
+    errors = search(folder)
+    print("search errors per code: " + " ".join(str(errors.get(code, "-")) for code in range(CODES)),
+          file=sys.stderr)
+    # codes above the first pass are not run, and keep_code never looks at them
+    passes = [errors.get(code) == 0 for code in range(CODES)]
     try:
         code = keep_code(passes)
     except TrimFailure as failure:
-        print(f"trim failed: {failure}; errors per code {errors}", file=sys.stderr)
+        print(f"trim failed: {failure}", file=sys.stderr)
         return 1
+    print(f"first pass at code {code - 1}, kept code {code}", file=sys.stderr)
 
-    check = read_pattern(code)
-    waves = simulate("read", check, "{vdd}", folder)
-    access_s, splits = read_figures(waves, check, supply)
+    pattern, waves = simulate_read(folder, code)
+    check_awake(waves, [edge for edge, _, _ in pattern.cycles], supply)
+    pattern_errors = len(misses(waves, pattern.reads, supply))
+    if pattern_errors:
+        print(f"pattern_errors = {pattern_errors}")
+        print(f"the read at code {code} missed {pattern_errors} bits, so no timing was taken", file=sys.stderr)
+        return 1
+    access_s, splits = read_timing(waves, judged(pattern), supply)
     split_v, balance = worst_split(splits)
-    pattern_errors = sum(bit_errors(waves, check, supply).values())
+    print("splits at SAE: " + ", ".join(f"{line} {value * 1e3:.1f} mV" for line, value in sorted(splits.items())),
+          file=sys.stderr)
+
     print(f"code = {code}")
     print(f"read_access_ns = {access_s * 1e9:.4f}")
     print(f"split_mv = {split_v * 1e3:.2f}")
     print(f"split_balance = {balance:.4f}")
     print(f"pattern_errors = {pattern_errors}")
     return 0
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    try:
+        return run(folder, supply)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -198,8 +198,10 @@ def preload(content, supply="{vdd}", low="0"):
 def power_up(supply="{vdd}", bias=BIAS_PRELOAD_V):
     """.ic lines that start the periphery awake and idle under uic.
 
-    Every node without one starts at 0 V, which would replay the wake sequence
-    from t = 0 and raise every wordline until its nand output has charged.
+    Every node without one starts at 0 V, which would raise every wordline onto
+    empty bitlines until its nand output has charged. The kit's transistors
+    still start their own internal nodes at 0 V, so the wake ramps replay and
+    the first edge must wait POWER_UP_NS.
     """
     high = {"vddp", "xsleep.head_mid", "xsleep.awake", "xsleep.ramp1", "xsleep.ramp2", "xsleep.foot_on"}
     low = {"vssa", "clamp", "xsleep.head_off", "xsleep.ramp2_off"}

@@ -1,0 +1,216 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from twinport.pattern import Pattern, read, write
+from twinport.read_timing import read_timing, stale_rows
+from twinport.waveform import WaveformError
+
+SUPPLY = 1.2
+STEP = 1e-12
+
+
+def step(time, when, start, end, rise=50e-12):
+    return np.clip(start + (end - start) * (time - when) / rise, min(start, end), max(start, end))
+
+
+def read_waves(reads, q_delay_ns, sense_ns=1.0, split_v=0.1, q_before=None):
+    """Waves of reads at their edges: SAE at sense_ns, Q half-way at q_delay_ns per port, splits per port."""
+    time = np.arange(0, 40e-9, STEP)
+    waves = {"time": time}
+    for port in "ab":
+        waves[f"clk{port}"] = np.zeros_like(time)
+        waves[f"sae_{port}"] = np.zeros_like(time)
+        for bit in range(4):
+            start = (q_before[port] >> bit) & 1 if q_before else 0
+            waves[f"q{port}{bit}"] = np.full_like(time, SUPPLY * start)
+            waves[f"dl_{port}{bit}"] = np.full_like(time, SUPPLY)
+            waves[f"dlb_{port}{bit}"] = np.full_like(time, SUPPLY)
+    for access in reads:
+        port, edge = access.port, access.edge_ns * 1e-9
+        waves[f"clk{port}"] = np.maximum(waves[f"clk{port}"], step(time, edge - 25e-12, 0, SUPPLY))
+        waves[f"sae_{port}"] = np.maximum(waves[f"sae_{port}"], step(time, edge + sense_ns * 1e-9 - 25e-12, 0, SUPPLY))
+        when = edge + q_delay_ns[port] * 1e-9 - 25e-12
+        split = split_v[port] if isinstance(split_v, dict) else split_v
+        for bit in range(4):
+            stored = (access.value >> bit) & 1
+            q = waves[f"q{port}{bit}"]
+            waves[f"q{port}{bit}"] = np.where(time >= edge, step(time, when, q[time < edge][-1], SUPPLY * stored), q)
+            # the discharging line falls at a fixed rate from the edge
+            line = f"dlb_{port}{bit}" if stored else f"dl_{port}{bit}"
+            rate = split / (sense_ns * 1e-9)
+            fall = np.clip(SUPPLY - rate * (time - edge), 0, SUPPLY)
+            waves[line] = np.where(time >= edge, np.minimum(waves[line], fall), waves[line])
+    return waves
+
+
+def two_reads(value_a=0x5, value_b=0xA):
+    pattern = Pattern({(15, 3): value_a, (15, 2): value_b})
+    pattern.cycle(read(15, 3), read(15, 2))
+    return pattern
+
+
+def test_access_and_split_known_answer():
+    pattern = two_reads()
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, split_v=0.12, q_before={"a": 0xA, "b": 0x5})
+    access, splits = read_timing(waves, pattern.reads, SUPPLY)
+    assert access == pytest.approx(1.5e-9, abs=5e-12)
+    assert set(splits) == {"bl_a", "blb_a", "bl_b", "blb_b"}
+    for value in splits.values():
+        assert value == pytest.approx(0.12, abs=2e-3)
+
+
+def test_access_counts_from_the_clock_edge():
+    pattern = Pattern({(15, 3): 0xF}, start_ns=20.0)
+    pattern.cycle(read(15, 3))
+    waves = read_waves(pattern.reads, {"a": 0.8, "b": 0.8})
+    access, _ = read_timing(waves, pattern.reads, SUPPLY)
+    assert access == pytest.approx(0.8e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("delays, slowest", [({"a": 1.2, "b": 2.1}, 2.1), ({"a": 2.1, "b": 1.2}, 2.1)])
+def test_slowest_port_wins_in_either_order(delays, slowest):
+    pattern = two_reads()
+    waves = read_waves(pattern.reads, delays, q_before={"a": 0xA, "b": 0x5})
+    access, _ = read_timing(waves, pattern.reads, SUPPLY)
+    assert access == pytest.approx(slowest * 1e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("splits", [{"a": 0.05, "b": 0.2}, {"a": 0.2, "b": 0.05}])
+def test_lowest_split_per_line_in_either_order(splits):
+    pattern = Pattern({(15, 3): 0x5})
+    pattern.cycle(read(15, 3))
+    pattern.cycle(None, read(15, 3))
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, split_v=splits, q_before={"a": 0xA, "b": 0xA})
+    _, found = read_timing(waves, pattern.reads, SUPPLY)
+    assert found["bl_a"] == pytest.approx(splits["a"], abs=2e-3)
+    assert found["blb_b"] == pytest.approx(splits["b"], abs=2e-3)
+
+
+def test_wrong_way_split_is_negative():
+    pattern = Pattern({(15, 3): 0x1})
+    pattern.cycle(read(15, 3))
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, split_v=0.1, q_before={"a": 0x0, "b": 0})
+    # swap the bar line of bit 0 with its true line, as a mis-wired mux would
+    waves["dl_a0"], waves["dlb_a0"] = waves["dlb_a0"], waves["dl_a0"].copy()
+    _, found = read_timing(waves, pattern.reads, SUPPLY)
+    assert found["blb_a"] == pytest.approx(-0.1, abs=2e-3)
+    assert found["bl_a"] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_bits_already_right_are_not_timed():
+    pattern = Pattern({(15, 3): 0x3})
+    pattern.cycle(read(15, 3))
+    # only bit 1 moves, and late
+    waves = read_waves(pattern.reads, {"a": 1.0, "b": 1.0}, q_before={"a": 0x1, "b": 0})
+    when = 10e-9 + 3e-9 - 25e-12
+    waves["qa1"] = np.where(waves["time"] >= 10e-9, step(waves["time"], when, 0, SUPPLY), 0)
+    access, _ = read_timing(waves, pattern.reads, SUPPLY)
+    assert access == pytest.approx(3e-9, abs=5e-12)
+
+
+def test_q_that_never_moves_fails():
+    pattern = Pattern({(15, 3): 0x5})
+    pattern.cycle(read(15, 3))
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": 0xA, "b": 0})
+    waves["qa0"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveformError):
+        read_timing(waves, pattern.reads, SUPPLY)
+
+
+def test_no_moving_bit_fails():
+    pattern = Pattern({(15, 3): 0x5})
+    pattern.cycle(read(15, 3))
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": 0x5, "b": 0})
+    with pytest.raises(WaveformError):
+        read_timing(waves, pattern.reads, SUPPLY)
+
+
+@pytest.mark.parametrize("name", ["sae_a", "dlb_a2", "qa3", "clka", "time"])
+def test_missing_wave_fails(name):
+    pattern = Pattern({(15, 3): 0x5})
+    pattern.cycle(read(15, 3))
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": 0xA, "b": 0})
+    del waves[name]
+    with pytest.raises(WaveformError):
+        read_timing(waves, pattern.reads, SUPPLY)
+
+
+def test_sense_enable_that_never_fires_fails():
+    pattern = Pattern({(15, 3): 0x5})
+    pattern.cycle(read(15, 3))
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": 0xA, "b": 0})
+    waves["sae_a"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveformError):
+        read_timing(waves, pattern.reads, SUPPLY)
+
+
+def test_row_change_before_each_read():
+    pattern = Pattern({(15, 3): 0x5, (0, 3): 0xA})
+    pattern.cycle(write(0, 3, 0xA), write(0, 2, 0x1))
+    pattern.cycle(read(15, 3), read(15, 3))
+    assert stale_rows(pattern, pattern.reads) == []
+
+
+@pytest.mark.parametrize("old_row", [7, 14, 8, 15])
+def test_a_row_that_shares_a_bit_is_stale(old_row):
+    pattern = Pattern({(15, 3): 0x5})
+    pattern.cycle(write(0, 3, 0xA), write(old_row, 3, 0xA))
+    pattern.cycle(read(15, 3), read(15, 3))
+    assert [access.port for access in stale_rows(pattern, pattern.reads)] == ["b"]
+
+
+def test_idle_cycles_keep_the_old_row():
+    pattern = Pattern({(15, 3): 0x5})
+    pattern.cycle(write(0, 3, 0xA), write(15, 2, 0x1))
+    pattern.idle(2)
+    pattern.cycle(read(15, 3), read(15, 3))
+    assert [access.port for access in stale_rows(pattern, pattern.reads)] == ["b"]
+
+
+def test_reset_row_counts_before_the_first_access():
+    pattern = Pattern({(15, 3): 0x5, (0, 3): 0x5})
+    pattern.cycle(read(15, 3), read(0, 3))
+    assert [access.port for access in stale_rows(pattern, pattern.reads)] == ["b"]
+    assert [access.port for access in stale_rows(pattern, pattern.reads, reset_row=15)] == ["a"]
+
+
+def test_read_from_another_pattern_fails():
+    pattern = two_reads()
+    other = Pattern({(15, 3): 0x5}, start_ns=50.0)
+    other.cycle(read(15, 3))
+    with pytest.raises(ValueError):
+        stale_rows(pattern, other.reads)
+
+
+def trim_bench():
+    path = Path(__file__).resolve().parent.parent / "benches" / "trim.py"
+    spec = importlib.util.spec_from_file_location("trim_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("which", ["search", "read"])
+def test_trim_bench_patterns(which):
+    bench = trim_bench()
+    pattern = bench.search_pattern() if which == "search" else bench.read_pattern(1)
+    judged = bench.judged(pattern)
+    assert stale_rows(pattern, judged) == []
+    for port in "ab":
+        values = {access.value for access in judged if access.port == port}
+        assert values == {bench.PATTERN, bench.PATTERN ^ 0xF}
+    # no read shares its word with a write of the other port
+    for _, access_a, access_b in pattern.cycles:
+        if access_a is not None and access_b is not None and {access_a.kind, access_b.kind} == {"read", "write"}:
+            assert (access_a.row, access_a.word) != (access_b.row, access_b.word)
+
+
+def test_search_reads_both_values_at_every_code():
+    bench = trim_bench()
+    pattern = bench.search_pattern()
+    for code in range(8):
+        found = {(access.port, access.value) for access in pattern.reads if access.trim == code}
+        assert found == {(port, value) for port in "ab" for value in (bench.PATTERN, bench.PATTERN ^ 0xF)}
