@@ -104,3 +104,38 @@ If the second sweep of the SNM bench fails, ``wrdata`` writes the first sweep
 again under swapped names, and a sweep that stops short of the supply would
 still have given a figure. The post script now requires the forced node to
 follow its sweep within 1 mV from 0 V to the supply.
+
+Trim bench time and tolerance
+-----------------------------
+
+The first trim bench capped the time step at 5 ps, which would have taken
+hours a corner. At ``reltol=1e-3`` and larger steps, SAE came 20 to 35 ps
+late against a 10 ps step, about one trim code, and the balance swung from
+0.957 to 0.9995 with the step, while the search at ss twice stopped on a time
+step too small at the reference pin. At ``reltol=1e-4`` a maximum step of
+50 ps to 0.5 ns moved the access time by under 0.1 ps and the split by under
+1 mV, so the bench runs there with a 0.2 ns maximum step. A search through
+all eight codes in one transient took 15.1 CPU minutes at tt, so the search
+is paused after each code and ended at the first passing one, as a tester
+would. At tt the search and the read took 5.1 and 7.1 CPU minutes, at ss 5.1
+and 7.2. Each further code adds about 4.5 minutes at ss, so a first pass at
+code 4 or later would pass the 30-minute limit of one run.
+
+The first trim pattern alternated port A between rows 15 and 7, which differ
+in one address bit. Every judged read now follows an access by its own port to
+row 0, whose word in the same column holds the opposite data.
+
+With the present sense timing code 0 passes at tt and at ss, and code 1 is
+kept. The split at sense enable is then 632 mV at tt and 461 mV at ss, against
+the 80 mV that the plan aims at (F4).
+
+Wordline enable against the new row
+-----------------------------------
+
+The wordline_order bench found no race. WLEN follows the later of the new
+predecoded inputs by 62.5 ps at ff and 148 ps at ss, and the old row stays
+below 1 mV at every corner. In a run outside the project with 80 fF added to
+each row net, the lead fell to -210 ps and the old row opened fully, which
+shows that the bench catches a late row. The synthesised port logic has no
+clock tree, so about 60 ps is the skew that the placed port logic may add
+between the row registers and the go register.
