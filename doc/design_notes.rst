@@ -139,3 +139,15 @@ each row net, the lead fell to -210 ps and the old row opened fully, which
 shows that the bench catches a late row. The synthesised port logic has no
 clock tree, so about 60 ps is the skew that the placed port logic may add
 between the row registers and the go register.
+
+Function run at ss
+------------------
+
+In the first whole CI run the function bench at ss stopped on a time step
+that was too small at the reference pin 72 ns into the run, at
+``reltol=1e-3``, while tt, ff, sf and fs read all 60 bits right. At
+``reltol=1e-4`` the ss run read all 60 bits right, in 13.1 CPU minutes, and
+the tt run took 12.1, over the 8 minutes planned for it. The function bench
+stays at the tighter tolerance, with the trim, iref_ramp and leakage benches.
+The power bench, which averages the supply current and met its row at tt,
+stays at ``1e-3``.

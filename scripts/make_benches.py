@@ -49,8 +49,8 @@ def function_deck():
         ["words written and read on both ports, with a sleep and wake; errors are the",
          "read bits off their rail 1 ns before the next edge (benches/readback_post.py);",
          "a collision is not judged; prints errors and bits_checked; every corner;",
-         "8 CPU minutes at tt"],
-        function_pattern(), "function")
+         "12 CPU minutes at tt, 13 at ss"],
+        function_pattern(), "function", reltol="1e-4")
 
 
 def power_deck():

@@ -33,24 +33,61 @@ kit's standard cells by Yosys and simulated as their transistors.
 
 ## Results
 
-Every figure below is from a transistor-level simulation of the schematic
-(estimated wire loads, no extracted layout yet). The array is not drawn yet,
-so no figure is from an extracted array, and the rows that the specification
-takes on the extracted array stay open. The model and the port logic's bench
-and flow are not built yet.
+Every figure below is from a transistor-level simulation of the schematic,
+with estimated wire loads. The array is not drawn yet, so no figure is from
+an extracted array, and the rows that the specification takes on the
+extracted array stay open. The model and the port logic's bench and flow are
+not built yet. Unless the last column says otherwise, a figure is from the CI
+run of `make check` on commit 1eb7113 (2026-12-22), which took 24.5 minutes
+on 8 cores (145 CPU minutes).
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| function_typical | 0 wrong bits | 0 of 60 | tt | schematic | `signoff sim signoff/twinport.toml function --corner tt`, 2026-12-22 |
-| power | 0.6 mW or less | 0.391 mW | tt | schematic | `signoff sim ... power --corner tt`, 2026-12-22 |
-| standby_leakage | 3 nA per bit or less | 1.84 nA per bit | ff, 85 C, 1.32 V | schematic | `signoff sim ... leakage --corner ff`, 2026-12-22 |
-| read SNM, both wordlines high, mean - 4 sigma | 30 mV or more | 83.4 mV (ff) | all five, 100 samples | schematic | `signoff sim ... snm`, 2026-12-22 |
-| write margin, other wordline high, mean - 4 sigma | 100 mV or more | 201.7 mV (sf) | all five, 100 samples | schematic | `signoff sim ... write_margin`, 2026-12-22 |
-| sense-amplifier offset sigma | | 13.6 (ss) to 22.6 mV (ff) | all five, 40 samples | schematic | `signoff sim ... sa_offset`, 2026-12-22 |
-| wordline_order_lead | 0 ps or more | 62.5 ps (ff) | all five | schematic | `signoff sim ... wordline_order`, 2026-12-22 |
+| Row | Limit | Figure | Corners | Source |
+|---|---|---|---|---|
+| function_typical | 0 wrong bits | 0 of 60 | tt | schematic |
+| function_corners | 0 wrong bits | 0 of 60 at every corner (ss from `signoff sim signoff/twinport.toml function --corner ss` at reltol 1e-4, 2026-12-22) | all five | schematic |
+| read_access, after trim | 5 ns or less | 2.14 ns (ss), 0.98 ns (ff) | all five | schematic |
+| split_balance | 0.95 or more | 0.971 | tt | schematic |
+| split_over_offset_sigma | 6 or more | 30.6 | all five, 40 samples | schematic |
+| read_snm_4sigma, both wordlines high | 30 mV or more | 83.4 mV (ff) | all five, 100 samples | schematic |
+| write_margin_4sigma, other wordline high | 100 mV or more | 201.7 mV (sf) | all five, 100 samples | schematic |
+| standby_leakage | 3 nA per bit or less | 1.84 nA per bit | ff, 85 C, 1.32 V | schematic |
+| power, both ports at 100 MHz | 0.6 mW or less | 0.391 mW | tt | schematic |
+| low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | 0 | tt | schematic |
+| model_agreement, logic and flow rows | | not built | | |
 
-The whole list of rows, with what is still open, is printed by every CI run,
-and the open items are in `signoff/pending`.
+The trim keeps code 1 at every corner, because code 0 already passes: the
+split at sense enable is 440 to 790 mV, far more than the sense-amplifier
+offset (sigma 13.6 to 22.6 mV) needs. The sense timing is still to be
+redesigned so that the trim range brackets the need.
+
+The project adds rows of its own, measured in the same run. The glitch row
+was refused there because signoff took its 1.0 mV for a figure without its
+unit prefix; the bench now lists it under as_printed.
+
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| function_bits_checked | 48 or more | 60 | tt |
+| iref_ramp, reads while IREF ramps from 0 to 10 uA | 0 wrong bits | 0 of 80 | tt |
+| power_reads, reads during the power run | 0 wrong bits | 0 of 40 | tt |
+| standby_settled, drift of the standby current | 5% or less | 0.36% | ff |
+| wake_wordline, highest wordline during wake | 100 mV or less | 11.7 mV (ff) | all five |
+| wake_retention, cells off their rail after wake | 0 | 0 | all five |
+| wordline_order_lead, WLEN after the new row | 0 ps or more | 62.5 ps (ff) | all five |
+| wordline_order_glitch, old wordline during the next access | 100 mV or less | 1.0 mV | all five |
+
+The open items are in `signoff/pending`, and every CI run prints them.
+
+CPU time of one run of each bench, at tt unless stated:
+
+| Bench | CPU minutes |
+|---|---|
+| function | 12.1 (13.1 at ss) |
+| trim, search and read | 12.2 (12.3 at ss) |
+| iref_ramp | 8.6 |
+| power | 5.1 |
+| leakage | 1.3 to 1.6 |
+| wordline_order | 0.7 to 0.8 |
+| sa_offset, snm, write_margin | 0.05, 0.01 and 0.02 a sample |
 
 ## Running it
 
@@ -76,7 +113,6 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with
 its reason.
 
-The last CI run took WALL minutes on 8 cores.
 
 ## Files
 
