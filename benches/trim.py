@@ -21,6 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from twinport.benches import initial_content  # noqa: E402
 from twinport.pattern import (BITS, POWER_UP_NS, ROWS, WORDS, Pattern, power_up, preload, read,  # noqa: E402
                               stimulus, write)
 from twinport.read_timing import read_timing, stale_rows  # noqa: E402
@@ -45,7 +46,7 @@ MARK = "trim-segment-done"
 
 
 def content(value):
-    words = {(row, word): (row * 7 + word * 5 + 3) % 16 for row in range(ROWS) for word in range(WORDS)}
+    words = initial_content()
     words[(WORST_ROW, WORST_WORD)] = value
     words[(WORST_ROW, 0)] = value ^ 0xF
     words[(OTHER_ROW, WORST_WORD)] = value ^ 0xF
