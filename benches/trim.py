@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from twinport.benches import initial_content  # noqa: E402
-from twinport.pattern import (BITS, POWER_UP_NS, ROWS, WORDS, Pattern, power_up, preload, read,  # noqa: E402
+from twinport.pattern import (BITS, POWER_UP_NS, ROWS, Pattern, power_up, preload, read,  # noqa: E402
                               stimulus, write)
 from twinport.read_timing import read_timing, stale_rows  # noqa: E402
 from twinport.readback import SAMPLE_AFTER_NS, check_awake, misses  # noqa: E402

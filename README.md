@@ -37,14 +37,15 @@ Every figure below is from a transistor-level simulation of the schematic,
 with estimated wire loads. The array is not drawn yet, so no figure is from
 an extracted array, and the rows that the specification takes on the
 extracted array stay open. The model and the port logic's bench and flow are
-not built yet. Unless the last column says otherwise, a figure is from the CI
-run of `make check` on commit 1eb7113 (2026-12-22), which took 24.5 minutes
-on 8 cores (145 CPU minutes).
+not built yet. Every figure is from the CI run of `make check` on a clean
+clone of commit 3909911 (2026-12-22), which ended SIGNOFF OPEN with only the
+items of `signoff/pending` failing. It took 27.3 minutes on 8 cores (178 CPU
+minutes).
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
 | function_typical | 0 wrong bits | 0 of 60 | tt | schematic |
-| function_corners | 0 wrong bits | 0 of 60 at every corner (ss from `signoff sim signoff/twinport.toml function --corner ss` at reltol 1e-4, 2026-12-22) | all five | schematic |
+| function_corners | 0 wrong bits | 0 of 60 at every corner | all five | schematic |
 | read_access, after trim | 5 ns or less | 2.14 ns (ss), 0.98 ns (ff) | all five | schematic |
 | split_balance | 0.95 or more | 0.971 | tt | schematic |
 | split_over_offset_sigma | 6 or more | 30.6 | all five, 40 samples | schematic |
@@ -60,9 +61,7 @@ split at sense enable is 440 to 790 mV, far more than the sense-amplifier
 offset (sigma 13.6 to 22.6 mV) needs. The sense timing is still to be
 redesigned so that the trim range brackets the need.
 
-The project adds rows of its own, measured in the same run. The glitch row
-was refused there because signoff took its 1.0 mV for a figure without its
-unit prefix; the bench now lists it under as_printed.
+The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -77,7 +76,7 @@ unit prefix; the bench now lists it under as_printed.
 
 The open items are in `signoff/pending`, and every CI run prints them.
 
-CPU time of one run of each bench, at tt unless stated:
+CPU time of one run of each bench, from `signoff sim` runs of 2026-12-22 at tt unless stated:
 
 | Bench | CPU minutes |
 |---|---|
