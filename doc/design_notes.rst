@@ -135,7 +135,7 @@ Wordline enable against the new row
 The wordline_order bench found no race. WLEN follows the later of the new
 predecoded inputs by 62.5 ps at ff and 148 ps at ss, and the old row stays
 below 1 mV at every corner. In a run outside the project with 80 fF added to
-each row net, the lead fell to -210 ps and the old row opened fully, which
+each row net, WLEN came 210 ps before the new row and the old row opened fully, which
 shows that the bench catches a late row. The synthesised port logic has no
 clock tree, so about 60 ps is the skew that the placed port logic may add
 between the row registers and the go register.
