@@ -7,8 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from twinport import benches  # noqa: E402
-from twinport.readback import check_awake, misses  # noqa: E402
-from twinport.waveform import WaveformError, load_wrdata, value_at  # noqa: E402
+from twinport.readback import check_awake, load_pins, misses  # noqa: E402
+from twinport.waveform import WaveformError, value_at  # noqa: E402
 
 PATTERNS = {"function": benches.function_pattern, "power": benches.power_pattern, "iref_ramp": benches.iref_pattern}
 
@@ -20,10 +20,8 @@ def main():
     bench = sys.argv[1]
     pattern = PATTERNS[bench]()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["vdd"] + [f"q{port}{bit}" for port in "ab" for bit in range(4)] + ["xmacro.rst_n_int", "xmacro.clamp"]
     try:
-        data = load_wrdata(folder / f"{bench}.data", [f"v({name})" for name in names])
-        waves = {"time": data["time"]} | {name.removeprefix("xmacro."): data[f"v({name})"] for name in names}
+        waves = load_pins(folder / f"{bench}.data")
         supply = value_at(waves["time"], waves["vdd"], 1e-9)
         check_awake(waves, pattern.first_edges, supply)
         wrong = misses(waves, pattern.reads, supply)

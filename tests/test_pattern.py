@@ -41,3 +41,39 @@ def test_preload_puts_bit_k_of_word_w_in_column_4k_plus_w():
     lines = preload({(2, 1): 0b1000}, supply="1.2")
     assert ".ic v(xmacro.xarray.xr2c13.q)=1.2 v(xmacro.xarray.xr2c13.qb)=0" in lines
     assert ".ic v(xmacro.xarray.xr2c1.q)=0 v(xmacro.xarray.xr2c1.qb)=1.2" in lines
+
+
+def ic_levels(lines):
+    levels = {}
+    for line in lines:
+        for item in line.split()[1:]:
+            node, value = item.split("=")
+            levels[node] = value
+    return levels
+
+
+def test_power_up_holds_rows_shut_on_precharged_bitlines():
+    from twinport.pattern import power_up
+
+    levels = ic_levels(power_up(supply="1.2", bias="0.5"))
+    assert levels["v(xmacro.wl_a15)"] == "0" and levels["v(xmacro.wl_b0)"] == "0"
+    assert levels["v(xmacro.xrowdec_b.wl7_n)"] == "1.2"
+    assert levels["v(xmacro.blb_a15)"] == "1.2" and levels["v(xmacro.dl_b3)"] == "1.2"
+    assert levels["v(xmacro.vddp)"] == "1.2" and levels["v(xmacro.vssa)"] == "0"
+    assert levels["v(xmacro.clamp)"] == "0" and levels["v(iref)"] == "0.5"
+
+
+def test_asleep_collapses_the_periphery_and_raises_vssa():
+    from twinport.pattern import asleep
+
+    levels = ic_levels(asleep(supply="1.32", vddp="0.03", vssa="0.21"))
+    assert levels["v(xmacro.vddp)"] == "0.03" and levels["v(xmacro.xrowdec_a.wl3_n)"] == "0.03"
+    assert levels["v(xmacro.vssa)"] == "0.21" and levels["v(xmacro.clamp)"] == "1.32"
+    assert levels["v(xmacro.bl_b9)"] == "1.32" and levels["v(xmacro.wl_a9)"] == "0"
+    assert levels["v(iref)"] == "0"
+
+
+def test_preload_puts_a_stored_zero_at_the_given_low_level():
+    lines = preload({(0, 0): 0b0001}, supply="1.32", low="0.21")
+    assert ".ic v(xmacro.xarray.xr0c0.q)=1.32 v(xmacro.xarray.xr0c0.qb)=0.21" in lines
+    assert ".ic v(xmacro.xarray.xr0c4.q)=0.21 v(xmacro.xarray.xr0c4.qb)=1.32" in lines

@@ -111,37 +111,36 @@ def test_bits_already_right_are_not_timed():
     assert access == pytest.approx(3e-9, abs=5e-12)
 
 
-def test_q_that_never_moves_fails():
+def one_read(q_before=0xA):
+    """A read of 0x5 on port a, SAE 1.5 ns after the edge, Q starting from q_before."""
     pattern = Pattern({(15, 3): 0x5})
     pattern.cycle(read(15, 3))
-    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": 0xA, "b": 0})
+    return pattern, read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": q_before, "b": 0})
+
+
+def test_q_that_never_moves_fails():
+    pattern, waves = one_read()
     waves["qa0"] = np.zeros_like(waves["time"])
     with pytest.raises(WaveformError):
         read_timing(waves, pattern.reads, SUPPLY)
 
 
 def test_no_moving_bit_fails():
-    pattern = Pattern({(15, 3): 0x5})
-    pattern.cycle(read(15, 3))
-    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": 0x5, "b": 0})
+    pattern, waves = one_read(q_before=0x5)
     with pytest.raises(WaveformError):
         read_timing(waves, pattern.reads, SUPPLY)
 
 
 @pytest.mark.parametrize("name", ["sae_a", "dlb_a2", "qa3", "clka", "time"])
 def test_missing_wave_fails(name):
-    pattern = Pattern({(15, 3): 0x5})
-    pattern.cycle(read(15, 3))
-    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": 0xA, "b": 0})
+    pattern, waves = one_read()
     del waves[name]
     with pytest.raises(WaveformError):
         read_timing(waves, pattern.reads, SUPPLY)
 
 
 def test_sense_enable_that_never_fires_fails():
-    pattern = Pattern({(15, 3): 0x5})
-    pattern.cycle(read(15, 3))
-    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, q_before={"a": 0xA, "b": 0})
+    pattern, waves = one_read()
     waves["sae_a"] = np.zeros_like(waves["time"])
     with pytest.raises(WaveformError):
         read_timing(waves, pattern.reads, SUPPLY)

@@ -158,3 +158,19 @@ def test_peak_takes_the_highest_inside_the_window(order):
         peak(waves, list(order) + ["wl2"], 0, 6e-9)
     with pytest.raises(WaveformError):
         peak(waves, order, 11e-9, 12e-9)
+
+
+def test_load_pins_needs_every_pin(tmp_path):
+    from twinport.readback import load_pins
+
+    names = ["vdd"] + [f"q{port}{bit}" for port in "ab" for bit in range(4)] + ["xmacro.rst_n_int", "xmacro.clamp"]
+    header = "time " + " ".join(f"v({name})" for name in names)
+    row = "0 " + " ".join(["1.2"] + ["0"] * 8 + ["1.2", "0"])
+    good = tmp_path / "good.data"
+    good.write_text(f"{header}\n{row}\n")
+    waves = load_pins(good)
+    assert waves["rst_n_int"][0] == 1.2 and waves["qb3"][0] == 0
+    short = tmp_path / "short.data"
+    short.write_text(header.replace(" v(qb3)", "") + "\n" + row.rsplit(" ", 1)[0] + "\n")
+    with pytest.raises(WaveformError):
+        load_pins(short)

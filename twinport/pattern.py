@@ -195,6 +195,28 @@ def preload(content, supply="{vdd}", low="0"):
     return lines
 
 
+def precharged_nodes():
+    """Bitlines and sense datalines of both ports, which sit at VDD whenever no access runs."""
+    nodes = set()
+    for port in "ab":
+        nodes |= {f"{line}_{port}{index}" for line in ("bl", "blb") for index in range(COLUMNS)}
+        nodes |= {f"{line}_{port}{bit}" for line in ("dl", "dlb") for bit in range(BITS)}
+    return nodes
+
+
+def idle_nodes():
+    """Wordlines, precharge gates and access enables of both ports, low whenever no access runs."""
+    nodes = set()
+    for port in "ab":
+        nodes |= {f"wl_{port}{row}" for row in range(ROWS)} | {f"pre_n_{port}", f"wlen_{port}", f"wren_{port}"}
+    return nodes
+
+
+def driver_inputs():
+    """Inputs of the wordline drivers, at vddp whenever their row is shut."""
+    return {f"xrowdec_{port}.{name}" for port in "ab" for name in [f"wl{row}_n" for row in range(ROWS)] + ["dummy_n"]}
+
+
 def power_up(supply="{vdd}", bias=BIAS_PRELOAD_V):
     """.ic lines that start the periphery awake and idle under uic.
 
@@ -203,33 +225,23 @@ def power_up(supply="{vdd}", bias=BIAS_PRELOAD_V):
     still start their own internal nodes at 0 V, so the wake ramps replay and
     the first edge must wait POWER_UP_NS.
     """
-    high = {"vddp", "xsleep.head_mid", "xsleep.awake", "xsleep.ramp1", "xsleep.ramp2", "xsleep.foot_on"}
-    low = {"vssa", "clamp", "xsleep.head_off", "xsleep.ramp2_off"}
-    for port in "ab":
-        high |= {f"xrowdec_{port}.wl{row}_n" for row in range(ROWS)} | {f"xrowdec_{port}.dummy_n"}
-        high |= {f"{line}_{port}{index}" for line in ("bl", "blb") for index in range(BITS * WORDS)}
-        high |= {f"{line}_{port}{bit}" for line in ("dl", "dlb") for bit in range(BITS)}
-        low |= {f"wl_{port}{row}" for row in range(ROWS)} | {f"pre_n_{port}", f"wlen_{port}", f"wren_{port}"}
-    lines = [f".ic v(xmacro.{node})={supply}" for node in sorted(high)]
-    lines += [f".ic v(xmacro.{node})=0" for node in sorted(low)]
+    lines = [f".ic v(xmacro.{node})={supply}" for node in sorted(
+        precharged_nodes() | driver_inputs() | {"vddp", "xsleep.head_mid", "xsleep.awake", "xsleep.ramp1",
+                                                "xsleep.ramp2", "xsleep.foot_on"})]
+    lines += [f".ic v(xmacro.{node})=0" for node in sorted(
+        idle_nodes() | {"vssa", "clamp", "xsleep.head_off", "xsleep.ramp2_off"})]
     lines += [f".ic v(iref)={bias}", f".ic v(xmacro.vbn)={bias}"]
     return lines
 
 
 def asleep(supply="{vdd}", vddp="0", vssa="0.25"):
     """.ic lines for a macro that has been in standby long enough for vddp and vssa to settle."""
-    high = {"clamp", "xsleep.head_off", "xsleep.ramp2_off"}
-    low = {"rst_n_int", "xsleep.awake", "xsleep.foot_on", "xsleep.ramp1", "xsleep.ramp2", "vbn"}
-    collapsed = set()
-    for port in "ab":
-        high |= {f"{line}_{port}{index}" for line in ("bl", "blb") for index in range(BITS * WORDS)}
-        high |= {f"{line}_{port}{bit}" for line in ("dl", "dlb") for bit in range(BITS)}
-        low |= {f"wl_{port}{row}" for row in range(ROWS)} | {f"pre_n_{port}", f"wlen_{port}", f"wren_{port}"}
-        collapsed |= {f"xrowdec_{port}.wl{row}_n" for row in range(ROWS)} | {f"xrowdec_{port}.dummy_n"}
-    lines = [f".ic v(xmacro.{node})={supply}" for node in sorted(high)]
-    lines += [f".ic v(xmacro.{node})=0" for node in sorted(low)]
-    lines += [f".ic v(xmacro.{node})={vddp}" for node in sorted(collapsed | {"vddp"})]
-    lines += [f".ic v(xmacro.vssa)={vssa}", f".ic v(xmacro.xsleep.head_mid)={supply}", ".ic v(iref)=0"]
+    lines = [f".ic v(xmacro.{node})={supply}" for node in sorted(
+        precharged_nodes() | {"clamp", "xsleep.head_off", "xsleep.ramp2_off", "xsleep.head_mid"})]
+    lines += [f".ic v(xmacro.{node})=0" for node in sorted(
+        idle_nodes() | {"rst_n_int", "xsleep.awake", "xsleep.foot_on", "xsleep.ramp1", "xsleep.ramp2", "vbn"})]
+    lines += [f".ic v(xmacro.{node})={vddp}" for node in sorted(driver_inputs() | {"vddp"})]
+    lines += [f".ic v(xmacro.vssa)={vssa}", ".ic v(iref)=0"]
     return lines
 
 

@@ -1,12 +1,24 @@
 """Words read back on the Q pins and the wake state at the clock edges, judged against a pattern."""
 
 from .pattern import BITS, column
-from .waveform import WaveformError, value_at
+from .waveform import WaveformError, load_wrdata, value_at
 
 SAMPLE_AFTER_NS = 9.0
 
 # a bit is right only within this share of the supply from its rail
 RAIL_SHARE = 0.2
+
+
+def pin_names():
+    """Nodes that a whole-macro deck writes for its read-back: supply, Q pins, internal reset, clamp."""
+    return ["vdd"] + [f"q{port}{bit}" for port in "ab" for bit in range(BITS)] + ["xmacro.rst_n_int", "xmacro.clamp"]
+
+
+def load_pins(path):
+    """The pin_names() columns of a whole-macro deck's wrdata file."""
+    names = pin_names()
+    data = load_wrdata(path, [f"v({name})" for name in names])
+    return {"time": data["time"]} | {name.removeprefix("xmacro."): data[f"v({name})"] for name in names}
 
 
 def misses(waves, reads, supply, sample_after_ns=SAMPLE_AFTER_NS):
