@@ -38,8 +38,8 @@ with estimated wire loads. The array is not drawn yet, so no figure is from
 an extracted array, and the rows that the specification takes on the
 extracted array stay open. The model and the port logic's bench and flow are
 not built yet. Every figure is from the CI run of `make check` on a clean
-clone of commit 3909911 (2026-12-22), which ended SIGNOFF OPEN with only the
-items of `signoff/pending` failing. It took 27.3 minutes on 8 cores (178 CPU
+clone of commit c67d5f7 (2026-12-22), which ended SIGNOFF OPEN with only the
+items of `signoff/pending` failing. It took 25.3 minutes on 8 cores (165 CPU
 minutes).
 
 | Row | Limit | Figure | Corners | Source |
