@@ -15,7 +15,7 @@ PORT_PINS := clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 \
 .DELETE_ON_ERROR:
 
 GENERATED_SPICE := twinport.spice twinport_array.spice
-GENERATED_BENCHES := function.sp power.sp iref_ramp.sp leakage.sp
+GENERATED_BENCHES := function.sp power.sp iref_ramp.sp leakage.sp sense_codes.sp
 
 all: logic generated
 

@@ -8,9 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from twinport import benches  # noqa: E402
 from twinport.readback import check_awake, load_pins, misses  # noqa: E402
+from twinport.sense_timing import sae_pulse_errors, timing_nodes, wordline_precharge_gaps  # noqa: E402
 from twinport.waveform import WaveformError, value_at  # noqa: E402
 
 PATTERNS = {"function": benches.function_pattern, "power": benches.power_pattern, "iref_ramp": benches.iref_pattern}
+# benches whose decks also write the wordlines, precharge gates and SAE nets
+TIMED = ("function", "iref_ramp")
 
 
 def main():
@@ -21,10 +24,12 @@ def main():
     pattern = PATTERNS[bench]()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        waves = load_pins(folder / f"{bench}.data")
+        waves = load_pins(folder / f"{bench}.data", timing_nodes() if bench in TIMED else ())
         supply = value_at(waves["time"], waves["vdd"], 1e-9)
         check_awake(waves, pattern.first_edges, supply)
         wrong = misses(waves, pattern.reads, supply)
+        gaps = wordline_precharge_gaps(waves, pattern, supply) if bench == "function" else []
+        pulses = sae_pulse_errors(waves, pattern, supply) if bench == "iref_ramp" else []
     except WaveformError as error:
         print(f"readback_post: {error}", file=sys.stderr)
         return 1
@@ -34,6 +39,14 @@ def main():
               f"bit {bit} expected {expected} at {level:.3f} V", file=sys.stderr)
     print(f"errors = {len(wrong)}")
     print(f"bits_checked = {4 * len(pattern.reads)}")
+    if gaps:
+        port, edge, kind, gap = min(gaps, key=lambda entry: entry[3])
+        print(f"least gap: port {port} {kind} at {edge:g} ns", file=sys.stderr)
+        print(f"wl_pre_gap_ps = {gap:.1f}")
+    for port, edge, kind, rises in pulses:
+        print(f"sae: port {port} {kind} at {edge:g} ns rose {rises} times", file=sys.stderr)
+    if bench == "iref_ramp":
+        print(f"sae_pulse_errors = {len(pulses)}")
     return 0
 
 

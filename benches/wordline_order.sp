@@ -63,11 +63,11 @@ rd0 d0_src d0 100
 * port a path as in the top netlist, with the periphery on vdd and no sleep header
 xport clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 d3 d2 d1 d0 go we_q
 + row3 row2 row1 row0 col3 col2 col1 col0 d_q3 d_q2 d_q1 d_q0 vdd 0 twinport_port
-xtimer clk go we_q dly col0 col1 col2 col3 pre_n wlen rsel_n0 rsel_n1 rsel_n2 rsel_n3
-+ wsel0 wsel1 wsel2 wsel3 wren sae clr_n vdd 0 twinport_timer
+xtimer clk go we_q done sae dwl rst_n col0 col1 col2 col3 pre_n wlen wl_on rsel_n0 rsel_n1 rsel_n2
++ rsel_n3 wsel0 wsel1 wsel2 wsel3 wren clk_n arm clr_n vdd 0 twinport_timer
 xrowdec row3 row2 row1 row0 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11
 + wl12 wl13 wl14 wl15 dwl vdd 0 twinport_rowdec
-xdelay dwl trim2 trim1 trim0 vbn dly vdd 0 twinport_delay
+xdelay wl_on we_q clk_n arm trim2 trim1 trim0 vbn sae done vdd 0 twinport_delay
 
 * timer loads, lumped
 * the gates of the blocks each output drives, with bitlines, data lines and latch nodes at vdd

@@ -7,8 +7,7 @@ read as a netlist and its typical run repeated (F1 to F7), and the planned
 change of the sense timing was read once more (G1 to G3). The table gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet is covered by a row
-of the pending list, named in the last column. F4, F5 and G1 to G3 belong to
-the redesign of the sense timing, which is not done yet.
+of the pending list, named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -160,14 +159,18 @@ the redesign of the sense timing, which is not done yet.
      - Three fixed gates between the delay line and SAE take more than the
        whole trim range, so every die keeps code 1.
      - loses the technique
-     - Redesign of the sense timing.
-     - trim bench at tt and ss; pending
+     - SAE is one inverter after a starved ramp that starts beside WLEN on
+       reads only; the trim load sets the slope, so code 0 fires before the
+       bitlines split and each code adds 30 to 40 ps.
+     - trim bench (code 0 fails, kept code above 1); sense_codes bench
+       (sense_code0_early, sense_step_least, sense_step_most)
    * - F5
      - The wordline stays open 0.9 to 1.3 ns after SAE and precharge starts
        before it falls.
      - costs margin and power
-     - Redesign of the sense timing.
-     - a row of the wordline-to-precharge gap; pending
+     - WLEN is go and not done, so the sense latch closes the wordline;
+       precharge waits for go and the dummy wordline to be low.
+     - function bench, row wordline_precharge_gap at every corner
    * - F6
      - The whole-macro operating point cost a third of the run.
      - costs CI time
@@ -183,8 +186,10 @@ the redesign of the sense timing, which is not done yet.
      - One stage after the delay line still leaves a fixed floor of 320 to
        400 ps at ss, so code 0 would not fail.
      - loses the technique
-     - Redesign of the sense timing.
-     - trim bench at tt and ss; pending
+     - The ramp starts from a copy of the predecoder stage and the read
+       qualifier ahead of the starved stage; the falling clock pulls the ramp
+       through its own unstarved pair; one inverter drives SAE.
+     - trim bench at tt and ss (code 0 fails); sense_code0_early
    * - G2
      - A ``uic`` start replays the wake, so early edges are dropped.
      - breaks function rows
@@ -195,5 +200,8 @@ the redesign of the sense timing, which is not done yet.
    * - G3
      - With a weak IREF, SAE can fire a second time after precharge.
      - breaks function
-     - Redesign of the sense timing: SAE set once a read.
-     - iref_ramp bench (one SAE a read is pending)
+     - SAE is the output of a latch on the ramp, set once a read by the
+       trimmed delay or the falling clock and cleared only by the arm pulse
+       after the next rising edge or by reset; the wordline close and the
+       access clear come from it.
+     - iref_ramp bench, row iref_sae_once

@@ -107,13 +107,15 @@ def top_netlist():
             + [f"col_{p}{bit}" for bit in range(3, -1, -1)]
             + [f"d_q_{p}{bit}" for bit in range(3, -1, -1)] + ["vddp", "vss", "twinport_port"])
         lines += [f"xtimer_{p}"] + wrap(
-            [f"clk{p}", f"go_{p}", f"we_q_{p}", f"dly_{p}"] + names(f"col_{p}", WORDS)
-            + [f"pre_n_{p}", f"wlen_{p}"] + names(f"rsel_n_{p}", WORDS) + names(f"wsel_{p}", WORDS)
-            + [f"wren_{p}", f"sae_{p}", f"clr_n_{p}", "vddp", "vss", "twinport_timer"])
+            [f"clk{p}", f"go_{p}", f"we_q_{p}", f"done_{p}", f"sae_{p}", f"dwl_{p}", "rst_n_int"] + names(f"col_{p}", WORDS)
+            + [f"pre_n_{p}", f"wlen_{p}", f"wl_on_{p}"] + names(f"rsel_n_{p}", WORDS) + names(f"wsel_{p}", WORDS)
+            + [f"wren_{p}", f"clk_n_{p}", f"arm_{p}", f"clr_n_{p}", "vddp", "vss", "twinport_timer"])
         lines += [f"xrowdec_{p}"] + wrap(
             [f"row_{p}{bit}" for bit in range(3, -1, -1)] + [f"wlen_{p}", "clamp"]
             + names(f"wl_{p}", ROWS) + [f"dwl_{p}", "vddp", "vss", "twinport_rowdec"])
-        lines.append(f"xdelay_{p} dwl_{p} trim2 trim1 trim0 vbn dly_{p} vddp vss twinport_delay")
+        lines += [f"xdelay_{p}"] + wrap(
+            [f"wl_on_{p}", f"we_q_{p}", f"clk_n_{p}", f"arm_{p}", "trim2", "trim1", "trim0", "vbn",
+             f"sae_{p}", f"done_{p}", "vddp", "vss", "twinport_delay"])
         for column in range(COLUMNS):
             lines.append(f"xpre_{p}{column} pre_n_{p} bl_{p}{column} blb_{p}{column} vdd twinport_precharge")
         for bit in range(BITS):

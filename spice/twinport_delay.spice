@@ -1,41 +1,72 @@
-* current-starved sense delay line, trimmed by switched load
-.subckt twinport_delay start trim2 trim1 trim0 vbn out vddp vss
+* sense delay: current-starved ramp trimmed by switched load, latched, one inverter to SAE
+.subckt twinport_delay wl_on we_q clk_n arm trim2 trim1 trim0 vbn sae done vddp vss
 
-* starved stage driven straight from the dummy wordline, whose slow edge only
-* moves the start of the ramp; the pull-up is not starved, so reset is quick
-xramp_p ramp start vddp vddp sg13_lv_pmos w=1u l=0.13u
-xramp_n ramp start tail vss sg13_lv_nmos w=1u l=0.13u
-* four times the mirror diode, about 40 uA
-xramp_starve tail vbn vss vss sg13_lv_nmos w=8u l=0.5u
+* start: the read qualifier and a copy of the predecoder stage, fed from the input of
+* the WLEN buffer, so start rises beside WLEN on reads only; the fixed path (ramp and
+* SAE inverter) then overlaps the WLEN buffer, the row gate and the wordline rise
+xrd_p rd we_q vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xrd_n rd we_q vss vss sg13_lv_nmos w=0.3u l=0.13u
+xgate_pw start_n wl_on vddp vddp sg13_lv_pmos w=0.7u l=0.13u
+xgate_pr start_n rd vddp vddp sg13_lv_pmos w=0.7u l=0.13u
+xgate_nw start_n wl_on gate_s vss sg13_lv_nmos w=1u l=0.13u
+xgate_nr gate_s rd vss vss sg13_lv_nmos w=1u l=0.13u
+xstart_p start start_n vddp vddp sg13_lv_pmos w=1.5u l=0.13u
+xstart_n start start_n vss vss sg13_lv_nmos w=0.6u l=0.13u
 
-* trim load, unit near 2 fF, 25 to 40 ps a code at 40 uA 
-xbase vss ramp vss vss sg13_lv_nmos w=0.5u l=0.3u
+* ramp node, set high while arm is high: after each rising clock edge and in reset
+xarm_inv_p arm_n arm vddp vddp sg13_lv_pmos w=2u l=0.13u
+xarm_inv_n arm_n arm vss vss sg13_lv_nmos w=1u l=0.13u
+xarm ramp arm_n vddp vddp sg13_lv_pmos w=4u l=0.13u
+
+* starved pull-down, 16 times the mirror diode, about 160 uA at 10 uA of IREF
+* the tail rests at vss, so when start rises it takes the same charge off the ramp at
+* every code, which shortens code 0 and leaves the later steps alone
+xramp_sw ramp start tail vss sg13_lv_nmos w=2u l=0.13u
+xramp_starve tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8
+
+* falling clock, unstarved, so SAE fires at the falling edge of a read even with no IREF
+xfall_clk ramp clk_n fall_m vss sg13_lv_nmos w=1u l=0.13u
+xfall_rd fall_m start vss vss sg13_lv_nmos w=1u l=0.13u
+
+* latch: once the ramp has fallen, done holds it low until the next arm pulse, so SAE
+* fires once a read whatever start and the clock do later; done is forced low by arm,
+* so the keeper lets go at the pulse even while SAE is still falling
+xkeep ramp done vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* base load of one code; without it code 0 fired a few ps after start, on the fixed path
+xbase vss ramp vss vss sg13_lv_nmos w=1.6u l=0.5u
+
+* trim load, binary weighted, about 7 fF of gate and 2 fF of switch a code: 30 to 40 ps
+* a code at 160 uA; each load has its own set device, since its pmos switch conducts well
+* only while the load is the higher side; at ss the unit load still lags the ramp by
+* 0.4 V near the SAE threshold, so code 1 fires within a few ps of code 0 there
 xtrim_inv0 trim0_n trim0 vddp vss sg13g2_inv_1
 xtrim_inv1 trim1_n trim1 vddp vss sg13g2_inv_1
 xtrim_inv2 trim2_n trim2 vddp vss sg13g2_inv_1
-xsw0_0_n ramp trim0 load0_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xsw0_0_p ramp trim0_n load0_0 vddp sg13_lv_pmos w=0.3u l=0.13u
-xcap0_0 vss load0_0 vss vss sg13_lv_nmos w=0.7u l=0.3u
-xsw1_0_n ramp trim1 load1_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xsw1_0_p ramp trim1_n load1_0 vddp sg13_lv_pmos w=0.3u l=0.13u
-xcap1_0 vss load1_0 vss vss sg13_lv_nmos w=0.7u l=0.3u
-xsw1_1_n ramp trim1 load1_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xsw1_1_p ramp trim1_n load1_1 vddp sg13_lv_pmos w=0.3u l=0.13u
-xcap1_1 vss load1_1 vss vss sg13_lv_nmos w=0.7u l=0.3u
-xsw2_0_n ramp trim2 load2_0 vss sg13_lv_nmos w=0.3u l=0.13u
-xsw2_0_p ramp trim2_n load2_0 vddp sg13_lv_pmos w=0.3u l=0.13u
-xcap2_0 vss load2_0 vss vss sg13_lv_nmos w=0.7u l=0.3u
-xsw2_1_n ramp trim2 load2_1 vss sg13_lv_nmos w=0.3u l=0.13u
-xsw2_1_p ramp trim2_n load2_1 vddp sg13_lv_pmos w=0.3u l=0.13u
-xcap2_1 vss load2_1 vss vss sg13_lv_nmos w=0.7u l=0.3u
-xsw2_2_n ramp trim2 load2_2 vss sg13_lv_nmos w=0.3u l=0.13u
-xsw2_2_p ramp trim2_n load2_2 vddp sg13_lv_pmos w=0.3u l=0.13u
-xcap2_2 vss load2_2 vss vss sg13_lv_nmos w=0.7u l=0.3u
-xsw2_3_n ramp trim2 load2_3 vss sg13_lv_nmos w=0.3u l=0.13u
-xsw2_3_p ramp trim2_n load2_3 vddp sg13_lv_pmos w=0.3u l=0.13u
-xcap2_3 vss load2_3 vss vss sg13_lv_nmos w=0.7u l=0.3u
+xsw0 ramp trim0_n load0 vddp sg13_lv_pmos w=1.5u l=0.13u
+xset0 load0 arm_n vddp vddp sg13_lv_pmos w=1u l=0.13u
+xcap0 vss load0 vss vss sg13_lv_nmos w=1.6u l=0.5u
+xsw1 ramp trim1_n load1 vddp sg13_lv_pmos w=3u l=0.13u
+xset1 load1 arm_n vddp vddp sg13_lv_pmos w=2u l=0.13u
+xcap1_0 vss load1 vss vss sg13_lv_nmos w=1.6u l=0.5u
+xcap1_1 vss load1 vss vss sg13_lv_nmos w=1.6u l=0.5u
+xsw2 ramp trim2_n load2 vddp sg13_lv_pmos w=6u l=0.13u
+xset2 load2 arm_n vddp vddp sg13_lv_pmos w=4u l=0.13u
+xcap2_0 vss load2 vss vss sg13_lv_nmos w=1.6u l=0.5u
+xcap2_1 vss load2 vss vss sg13_lv_nmos w=1.6u l=0.5u
+xcap2_2 vss load2 vss vss sg13_lv_nmos w=1.6u l=0.5u
+xcap2_3 vss load2 vss vss sg13_lv_nmos w=1.6u l=0.5u
 
-* one inverter into the timer's gate keeps the fixed delay short
-xout_n out ramp vss vss sg13_lv_nmos w=0.3u l=0.13u
-xout_p out ramp vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+* the one inverter after the ramp, sized for the SAE net (4 tails, 16 reset pmos, 13 fF
+* of wire); the nmos clears SAE within the arm pulse, so the amplifiers reset before
+* the next read
+xsae_p sae ramp vddp vddp sg13_lv_pmos w=6u l=0.13u
+xsae_n sae ramp vss vss sg13_lv_nmos w=2u l=0.13u
+
+* done for the timer: high once the ramp has fallen, forced low by arm, so the access
+* clear cannot see the last cycle's SAE when go rises again
+xdone_pa done_m ramp vddp vddp sg13_lv_pmos w=0.6u l=0.13u
+xdone_pb done arm done_m vddp sg13_lv_pmos w=0.6u l=0.13u
+xdone_na done ramp vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdone_nb done arm vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends twinport_delay

@@ -1,16 +1,25 @@
 * port timer
-.subckt twinport_timer clk go we_q dly col0 col1 col2 col3 pre_n wlen rsel_n0 rsel_n1 rsel_n2 rsel_n3
-+ wsel0 wsel1 wsel2 wsel3 wren sae clr_n vddp vss
+.subckt twinport_timer clk go we_q done sae dwl rst_n col0 col1 col2 col3 pre_n wlen wl_on
++ rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wren clk_n arm clr_n vddp vss
 
-* precharge off while go is high, 48 precharge gates and 130 um of wire
-xpre pre_n go vddp vss sg13g2_buf_8
+* precharge off while wl_on or a write is on or the dummy wordline is still up, so
+* precharge starts only once the rows are down; before a read it stays on until SAE has
+* fallen, which takes off the bitlines the kick of the amplifiers' reset, and a write
+* turns it off at go, before its drivers pull; 48 precharge gates and 130 um of wire
+xpre_or pre wl_on wr dwl vddp vss sg13g2_nor3_2
+xpre pre_n pre vddp vss sg13g2_inv_8
 
 * wordline enable
-* go passes a copy of the predecoder (nand2, inverter) and a buffer, so wlen
-* rises two stages after the registered row has settled at the nand3 inputs
-xwl_copy1 wl_copy_n go vddp vddp vss sg13g2_nand2_1
-xwl_copy2 wl_copy wl_copy_n vddp vss sg13g2_inv_1
-xwl_drive wlen wl_copy vddp vss sg13g2_buf_4
+* go passes a copy of the predecoder (a nand and an inverter) and a buffer, so wlen
+* rises two stages after the registered row has settled at the nand3 inputs;
+* sae_n closes the wordline as soon as SAE rises; sae_n and arm_n hold the next access
+* until SAE has fallen and the arm pulse has ended, so the ramp starts from the full
+* supply at every code and the amplifiers' reset lands while precharge is still on
+xsae_inv sae_n sae vddp vss sg13g2_inv_1
+xarm_inv arm_n arm vddp vss sg13g2_inv_1
+xwl_copy1 wl_copy_n go sae_n arm_n vddp vss sg13g2_nand3_1
+xwl_copy2 wl_on wl_copy_n vddp vss sg13g2_inv_1
+xwl_drive wlen wl_on vddp vss sg13g2_buf_4
 
 * write enable, same copy of the predecoder
 xwr_copy1 wr_n go we_q vddp vss sg13g2_nand2_1
@@ -27,14 +36,18 @@ xwsel1 wsel1 col1 wren vddp vss sg13g2_and2_2
 xwsel2 wsel2 col2 wren vddp vss sg13g2_and2_2
 xwsel3 wsel3 col3 wren vddp vss sg13g2_and2_2
 
-* sense enable at the delay line or at the falling clock, reads only
-xclk_inv clk_n clk vddp vss sg13g2_inv_1
-xtrig trig_n dly clk_n vddp vss sg13g2_nor2_1
-xsae_gate sae_i wl_copy_n we_q trig_n vddp vss sg13g2_nor3_1
-xsae_drive sae sae_i vddp vss sg13g2_buf_4
+* falling clock for the delay line
+xclk_inv clk_n clk vddp vss sg13g2_inv_2
 
-* clear go once sensed or when a write's clock falls
-* the delay cell keeps sae high for the latch and the output flip, whatever the corner
-xsae_hold sae_late sae vddp vss sg13g2_dlygate4sd1_1
-xclr clr_n wr clk_n sae_late vddp vss sg13g2_a21oi_1
+* arm pulse: high for a delay cell after each rising clock edge, and while reset;
+* long enough to recharge the ramp with its largest trim load at ff, and the access
+* waits for its end
+xclk_delay clk_d clk vddp vss sg13g2_dlygate4sd1_1
+xclk_d_inv clk_d_n clk_d vddp vss sg13g2_inv_1
+xrst_inv rst rst_n vddp vss sg13g2_inv_1
+xarm arm clk clk_d_n rst vddp vss sg13g2_a21o_2
+
+* access clear: go falls once a read has sensed, or when a write's clock falls;
+* both terms hold go, so the clear ends by itself once go is low
+xclr clr_n wr clk_n go done vddp vss sg13g2_a22oi_1
 .ends twinport_timer

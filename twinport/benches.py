@@ -93,3 +93,18 @@ def leakage_pattern():
     pattern = Pattern(content)
     pattern.wake_from_standby(LEAKAGE_WINDOWS_NS[-1][-1], WAKE_NS)
     return pattern
+
+
+# sense_codes: reads of port a's slice bench, one clock period apart from the first edge
+CODES_FIRST_NS = 5.0
+SLICE_NEAR_ROW, SLICE_FAR_ROW = 0, ROWS - 1
+
+
+def sense_codes_reads():
+    """(row, code) of each read of word 3: a first read that is not measured, then row 0 and
+    row 15 at every code from 0 to 7.
+
+    The first read after the bench's power-up fired SAE 110 ps (tt) to 230 ps (ss) later than
+    the same read a cycle on, so it only settles the slice.
+    """
+    return [(SLICE_FAR_ROW, 0)] + [(row, code) for code in range(8) for row in (SLICE_NEAR_ROW, SLICE_FAR_ROW)]

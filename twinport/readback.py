@@ -14,9 +14,9 @@ def pin_names():
     return ["vdd"] + [f"q{port}{bit}" for port in "ab" for bit in range(BITS)] + ["xmacro.rst_n_int", "xmacro.clamp"]
 
 
-def load_pins(path):
-    """The pin_names() columns of a whole-macro deck's wrdata file."""
-    names = pin_names()
+def load_pins(path, extra=()):
+    """The pin_names() columns of a whole-macro deck's wrdata file, then the extra nodes it wrote."""
+    names = pin_names() + list(extra)
     data = load_wrdata(path, [f"v({name})" for name in names])
     return {"time": data["time"]} | {name.removeprefix("xmacro."): data[f"v({name})"] for name in names}
 
