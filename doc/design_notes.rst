@@ -158,123 +158,62 @@ Sense timing that trims (F4, F5, G1, G3)
 The first cut fired SAE through three fixed gates after the delay line, so
 code 0 already split the bitlines by hundreds of millivolts and every die kept
 code 1 (F4); the wordline stayed open after sensing (F5); and SAE could fire a
-second time at the falling clock (G3). The redesign, in the order it was
-tried, each try run on the sense_codes slice (port A's read path with one
-bit of four columns drawn in full) with ``ngspice`` by hand at tt, ss and ff:
+second time at the falling clock (G3). Each try below was run on the
+sense_codes slice (port A's read path with bit 3's 16 x 4 cells drawn in
+full) by hand in ``ngspice`` on 2026-12-22, at tt, ss and ff and, from the
+fourth try on, at tt, ff, sf and fs at 1.08 V as well.
 
 1. Ramp started from the dummy row gate through a NOR read qualifier, one
    skewed inverter to SAE. Code 0 fired SAE 170 ps (tt) after the dummy
    gate, with 317 mV of split: the NOR, a ramp with 20 fF of base load at
-   120 uA and an inverter driving 45 fF from a slow ramp took longer than the
-   wordline and the cell. The 100 ps arm pulse also left the ramp and its
-   trim loads part charged, and the keeper then held a half-charged ramp, so
-   SAE did not clear and every Q read 0.
-2. A stronger SAE pull-down, a keeper gated by ``done`` (forced low by the
-   arm pulse) and a start copied from the row gate fixed the clearing; but
-   the higher codes fired earlier than code 0. The trim loads were charged
-   through their pmos switches, which conduct well only when the load is the
-   higher side, so after the pulse the ramp shared its charge with half
-   charged loads and began lower the larger the code.
-3. Each trim load got its own set device, the start moved to the input of
-   the WLEN buffer (``wl_on``, a copy of the predecoder stage with the read
-   qualifier) so that the fixed path overlaps the row gate and wordline
-   driver, and the arm pulse comes from the kit's longer delay cell. With the
-   starving device 16 times the mirror diode the tail charge took most of the
-   swing at low codes (codes 0 and 1 within 4 ps at tt), and with 2.25 um2
-   loads a code cost 60 to 80 ps. Loads of 0.8 um2 behind switches wide enough
-   to follow the ramp within 10 ps gave 30 to 40 ps a code.
+   120 uA and an inverter that drives 45 fF from a slow ramp took longer
+   than the wordline and the cell. The 100 ps arm pulse also left the ramp
+   part charged, the keeper then held it, SAE did not clear, and every Q
+   read 0.
+2. A stronger SAE pull-down and a keeper gated by ``done`` (forced low by
+   the arm pulse) fixed the clearing, but the higher codes fired earlier
+   than code 0: the trim loads charged only through their pmos switches,
+   which conduct well only while the load is the higher side, so the ramp
+   shared its charge with half-charged loads and began lower the larger the
+   code. Each load got its own set device.
+3. The start moved to the input of the WLEN buffer (``wl_on``, a copy of the
+   predecoder stage with the read qualifier), so that the fixed path overlaps
+   the WLEN buffer, the row gate and the wordline rise, as G1 asks of a start
+   from the dummy row gate, which alone was too late. Loads of 2.25 um2 gave
+   60 to 80 ps a code; 0.8 um2 loads gave 30 to 40 ps.
+4. In the trim bench at tt the read that followed a read of the other value
+   on the same port had 63 mV of split where the others had 91 to 106 mV at
+   the same SAE time: the amplifiers reset when SAE cleared at the next edge,
+   after precharge had let go, and their kick stayed on the bitlines. The
+   access (``wl_on``) now waits for SAE to fall and for the arm pulse to end,
+   and precharge follows ``wl_on``, so the reset lands while precharge is on.
+   A write turns precharge off at go, before its drivers pull.
 
-The wordline now closes from the sense latch (WLEN is go and not done), and
-precharge turns on only when both go and the dummy wordline are low. SAE is
-the output of a latch: the ramp is held low by a keeper once it has fallen,
-and is set high again only by the arm pulse after the next rising edge, or by
-reset. The falling clock pulls the ramp down through its own unstarved pair,
-gated by start, so SAE fires at the falling edge of a read even with no IREF,
-and never on a write.
+The wordline closes from SAE (``wl_on`` is go and not SAE and not arm), and
+precharge turns on only when ``wl_on``, the write enable and the dummy
+wordline are all low. SAE is the output of a latch: the ramp is held low by a
+keeper once it has fallen, and is set high again only by the arm pulse after
+the next rising edge, or by reset. The falling clock pulls the ramp down
+through its own unstarved pair, gated by start, so SAE fires at the falling
+edge of a read even with no IREF, and never on a write.
 
-The split at the sense amplifier gates at SAE, against code, from the
-sense_codes bench at 1.08 V (``signoff sim`` at tt, ss, ff, sf and fs on the
-schematic, before the base load was added; the two reads of each code, row 0
-and row 15, agree within 5 mV):
+The step from code 0 to code 1 stayed short in three tries, each run on the
+slice at ss, tt, ff and sf at 1.08 V:
 
-.. list-table::
-   :header-rows: 1
+a. No base load on the ramp, starving device 16 times a 2 um diode: code 0
+   at 31 to 36 ps and code 1 at 37 to 42 ps at ss after the dummy gate, a
+   step of 6 ps; 15 to 17 ps at tt, sf and fs.
+b. The same with a quarter of the tail capacitance (0.5 um diode, 8 um
+   starving device), to leave the bare ramp above the threshold after the
+   tail takes its charge: the same delays within 2 ps, so the tail was not
+   the cause.
+c. A base load of one code (0.8 um2) on the ramp: code 0 and code 1 at
+   75 and 68 ps at ss, 66 and 75 ps at tt. The waveforms showed why: at ss
+   the unit load stays 0.4 V above the ramp near the SAE threshold, where its
+   pmos switch has little gate drive left, so it adds almost nothing on its
+   own. An nmos beside each switch, and loads whose channels a bit's inverter
+   holds at vss, were tried next; they made the steps 10 to 18 ps and not
+   monotonic (code 4 before code 3 at tt), and were taken out.
 
-   * - Code
-     - tt delay (ps)
-     - tt split (mV)
-     - ss delay (ps)
-     - ss split (mV)
-     - ff split (mV)
-   * - 0
-     - 30.0
-     - 0
-     - 32.4
-     - 0
-     - 0
-   * - 1
-     - 46.7
-     - 0
-     - 38.8
-     - 0
-     - 0.6
-   * - 2
-     - 80.0
-     - 3.2
-     - 69.5
-     - 0
-     - 24.5
-   * - 3
-     - 114.7
-     - 37.2
-     - 101.3
-     - 1.8
-     - 95.9
-   * - 4
-     - 151.9
-     - 112.1
-     - 136.8
-     - 26.0
-     - 192.7
-   * - 5
-     - 187.6
-     - 196.8
-     - 169.4
-     - 73.1
-     - 295.9
-   * - 6
-     - 224.3
-     - 286.3
-     - 203.8
-     - 136.2
-     - 397.1
-   * - 7
-     - 261.2
-     - 374.2
-     - 237.3
-     - 200.8
-     - 494.3
-
-The delay is taken from the dummy row gate to SAE, both at half supply.
-Code 0 fires before the bitlines split at every corner. At ss a die with a
-4-sigma amplifier offset (54 mV at 13.6 mV sigma) first passes at code 5
-and keeps code 6, so code 7 leaves a step to spare. At tt at 1.2 V the same
-bench gave 2.8 mV at code 1, 48 mV at code 2 and 150 mV at code 3, with steps
-of 33 to 40 ps.
-
-The step from code 0 to code 1 was short: 6.3 ps at ss, 14.8 ps at sf and
-16.7 ps at tt, against the 20 ps that the plan sets, because the tail charge
-alone takes the bare ramp most of the way to the SAE threshold. A base load of
-0.5 um2 on the ramp was added to lift it clear; its run is named in the
-sense_step rows of the configuration.
-
-The first read after the slice's own power-up fired SAE 110 ps (tt) to 230 ps
-(ss) later than the same read a cycle on, so that bench now makes one read
-that it does not measure.
-
-On the whole macro, the trim bench at tt (``signoff sim``, schematic) found
-8, 4 and 0 wrong bits at codes 0, 1 and 2 on row 15 word 3 at 1.08 V, and kept
-code 3. The function bench at tt read all 60 bits right and printed a
-wordline-to-precharge gap of 95.5 ps; the iref_ramp bench at tt read all 80
-bits right with one SAE a read and none on a write; the wordline_order bench
-at tt gave a WLEN lead of 91.8 ps and the old row under 1 mV.
+The design keeps try c, whose figures stand in the table below; the row of
+the shortest step is on the pending list.

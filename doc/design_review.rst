@@ -161,7 +161,8 @@ of the pending list, named in the last column.
      - loses the technique
      - SAE is one inverter after a starved ramp that starts beside WLEN on
        reads only; the trim load sets the slope, so code 0 fires before the
-       bitlines split and each code adds 30 to 40 ps.
+       bitlines split and each code from 1 to 7 adds 30 to 40 ps; the step
+       from code 0 to code 1 is still short (pending).
      - trim bench (code 0 fails, kept code above 1); sense_codes bench
        (sense_code0_early, sense_step_least, sense_step_most)
    * - F5

@@ -245,11 +245,12 @@ def asleep(supply="{vdd}", vddp="0", vssa="0.25"):
     return lines
 
 
-def stimulus(pattern, supply="{vdd}", iref="dc 10u"):
+def stimulus(pattern, supply="{vdd}", iref="dc 10u", iref_pin_ff=IREF_PIN_FF):
     """Supplies, reference, trim, reset, sleep, both ports and the Q loads, then the macro."""
     # the reference leaves through its own output resistance and pin capacitance; a bare
     # current source with no current leaves the diode node without a defined level
-    lines = [f"vdd vdd 0 {supply}", f"iref 0 iref {iref}", f"riref iref 0 {IREF_OHMS}", f"ciref iref 0 {IREF_PIN_FF}f"]
+    lines = [f"vdd vdd 0 {supply}", f"iref 0 iref {iref}", f"riref iref 0 {IREF_OHMS}",
+             f"ciref iref 0 {iref_pin_ff:g}f"]
     for bit in range(3):
         points = [(time_ns, level((code >> bit) & 1, supply)) for time_ns, code in pattern.trim_steps]
         lines += source(f"trim{bit}", points)
