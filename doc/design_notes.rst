@@ -70,6 +70,14 @@ fail at ``reltol=2e-3``, so the cause lies in the full matrix, and the other
 whole-macro benches stay at ``1e-3`` for their CPU time. The iref_ramp run at
 tt took 8.6 CPU minutes at the tighter tolerance.
 
+After the sense redesign, whose starving devices put four times the gate on
+the bias node, the planted footer fault's leakage run at ff stopped on a
+too-small time step at the reference pin as the macro woke, after it had
+printed 3.72 nA per bit, so the fault was not caught. With 1 pF at the pin
+instead of 200 fF (a pad and its wire), that run went through and missed the
+row; 10 times less resistance at the pin, or ``rshunt``, did not help. Only
+the leakage bench, the one with no reference current, uses 1 pF.
+
 Sense-amplifier offset over its budget
 --------------------------------------
 
@@ -217,3 +225,146 @@ c. A base load of one code (0.8 um2) on the ramp: code 0 and code 1 at
 
 The design keeps try c, whose figures stand in the table below; the row of
 the shortest step is on the pending list.
+
+Split at the sense amplifier gates at SAE against code, and the delay from
+the dummy row gate to SAE (both at half supply), from the sense_codes bench
+at 1.08 V in the CI run of commit ca23876 (schematic; the lower split of the
+reads of row 0 and row 15, and the later SAE):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt delay (ps)
+     - tt split (mV)
+     - ss delay (ps)
+     - ss split (mV)
+     - ff delay (ps)
+     - ff split (mV)
+   * - 0
+     - 61.9
+     - -0.1
+     - 67.8
+     - 0.0
+     - 48.2
+     - 0.1
+   * - 1
+     - 74.7
+     - 1.5
+     - 68.1
+     - 0.0
+     - 68.2
+     - 8.9
+   * - 2
+     - 107.3
+     - 25.9
+     - 99.4
+     - 1.2
+     - 99.8
+     - 58.6
+   * - 3
+     - 141.5
+     - 85.0
+     - 131.6
+     - 17.4
+     - 133.6
+     - 140.7
+   * - 4
+     - 176.7
+     - 163.8
+     - 166.2
+     - 60.3
+     - 165.3
+     - 230.2
+   * - 5
+     - 211.8
+     - 244.0
+     - 199.6
+     - 115.5
+     - 200.9
+     - 323.8
+   * - 6
+     - 247.8
+     - 319.7
+     - 233.1
+     - 174.3
+     - 234.3
+     - 404.8
+   * - 7
+     - 283.6
+     - 387.5
+     - 266.9
+     - 231.5
+     - 269.2
+     - 477.0
+
+From code 1 to code 7 each code adds 31 to 36 ps at every corner. Code 0
+fires before the bitlines split at every corner (0.6 mV at most). At ss a die
+with a 4-sigma amplifier offset (55 mV at the 13.6 mV sigma) first passes at
+code 4 and keeps code 5, so code 7 leaves room.
+
+The trim bench in the same CI run and again in that of commit f1b6c2c, with
+the same figures, searching at 1.08 V on row 15 word 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong bits at codes 0, 1, 2
+     - Kept code
+     - Read access (ns)
+     - Split at SAE, port A and port B (mV)
+   * - tt
+     - 4, 0
+     - 2
+     - 1.193
+     - 74.3, 99.5
+   * - ss
+     - 10, 4, 0
+     - 3
+     - 1.926
+     - 3.4, -8.3
+   * - ff
+     - 0
+     - 1
+     - 0.855
+     - 72.7, 139.2
+   * - sf
+     - 4, 0
+     - 2
+     - 1.508
+     - 8.0, 5.5
+   * - fs
+     - 4, 0
+     - 2
+     - 1.540
+     - 10.4, 7.5
+
+Code 0 fails on the worst row and column at tt, ss, sf and fs, and passes at
+ff. At ff the slice gives 0.6 mV of split at code 0; on the whole macro a
+die with no offset resolves that, and the plan's aim that code 0 fail at
+every corner is missed there.
+
+The split at SAE is taken where SAE crosses half the supply. At ss and fs the
+kept code reads right with 3 to 10 mV there, and with -8.3 mV on port B at
+ss, because the split goes on growing while the amplifier decides. A die with
+no offset therefore passes as soon as the split at SAE is near zero, and
+keeps one step more: the kept split is then one step's worth, 30 to 140 mV,
+against the 6 amplifier sigmas (82 to 136 mV) that split_over_offset_sigma
+asks. With the amplifier at the plan's 8 mV sigma, one step at ss would be
+close to it. Both the goal and split_balance are on the pending list.
+
+Port A's split at SAE is lower than port B's at every corner (74.3 against
+99.5 mV at tt), in the read that follows a read of the other value by the
+same port: in the first whole-macro trim run at tt, 63 mV there against 91 to
+106 mV in the other three judged reads, at SAE times within 24 ps of each
+other. Holding precharge on until SAE has fallen (try 4) did not change it,
+so the amplifiers' reset is not the cause; what is, is still open.
+
+The rows of the redesign in the CI run of commit f1b6c2c: wordline_precharge_gap
+met at every corner (80.6 ps at ff to 245.8 ps at ss), iref_sae_once met (one SAE a read while IREF ramps), function
+met at every corner, sense_code0_early and sense_step_most met at every
+corner, sense_step_least missed (0.3 ps at ss, 12.7 ps at tt, 20.0 ps at ff).
+Since the access now also waits for the arm pulse, WLEN follows the new row
+by 182 ps (ff) to 424 ps (ss) in the wordline_order bench, with the old row
+under 0.6 mV, and read_access grew to 1.93 ns at ss.

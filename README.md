@@ -38,50 +38,62 @@ with estimated wire loads. The array is not drawn yet, so no figure is from
 an extracted array, and the rows that the specification takes on the
 extracted array stay open. The model and the port logic's bench and flow are
 not built yet. Every figure is from the CI run of `make check` on a clean
-clone of commit c67d5f7 (2026-12-22), which ended SIGNOFF OPEN with only the
-items of `signoff/pending` failing. It took 25.3 minutes on 8 cores (165 CPU
-minutes).
+clone of commit f1b6c2c (2026-12-22), which ended SIGNOFF OPEN with only the
+items of `signoff/pending` failing. It took 30.0 minutes on 8 cores.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
 | function_typical | 0 wrong bits | 0 of 60 | tt | schematic |
 | function_corners | 0 wrong bits | 0 of 60 at every corner | all five | schematic |
-| read_access, after trim | 5 ns or less | 2.14 ns (ss), 0.98 ns (ff) | all five | schematic |
-| split_balance | 0.95 or more | 0.971 | tt | schematic |
-| split_over_offset_sigma | 6 or more | 30.6 | all five, 40 samples | schematic |
+| read_access, after trim | 5 ns or less | 1.93 ns (ss), 0.86 ns (ff) | all five | schematic |
+| split_balance | 0.95 or more | 0.747, missed | tt | schematic |
+| split_over_offset_sigma | 6 or more | -0.61, missed | all five, 40 samples | schematic |
 | read_snm_4sigma, both wordlines high | 30 mV or more | 83.4 mV (ff) | all five, 100 samples | schematic |
 | write_margin_4sigma, other wordline high | 100 mV or more | 201.7 mV (sf) | all five, 100 samples | schematic |
 | standby_leakage | 3 nA per bit or less | 1.84 nA per bit | ff, 85 C, 1.32 V | schematic |
-| power, both ports at 100 MHz | 0.6 mW or less | 0.391 mW | tt | schematic |
-| low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | 0 | tt | schematic |
+| power, both ports at 100 MHz | 0.6 mW or less | 0.367 mW | tt | schematic |
+| low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | not measured: no bitline split the right way at SAE | tt | schematic |
 | model_agreement, logic and flow rows | | not built | | |
 
-The trim keeps code 1 at every corner, because code 0 already passes: the
-split at sense enable is 440 to 790 mV, far more than the sense-amplifier
-offset (sigma 13.6 to 22.6 mV) needs. The sense timing is still to be
-redesigned so that the trim range brackets the need.
+The sense timing trims: the trim bench finds wrong bits at code 0 on the
+worst row and column at tt, ss, sf and fs and keeps code 2 at tt (3 at ss),
+but code 0 already passes at ff, where code 1 is kept. Each code from 1 to 7
+adds 31 to 36 ps at every corner; the step from code 0 to code 1 is short
+(pending). Because a die with no amplifier offset passes as soon as the
+split is near zero, the kept split is one step's worth, and
+split_over_offset_sigma is missed until the amplifier offset (sigma 13.6 to
+22.6 mV, against the 8 mV planned) comes down; split_balance is missed
+because port A splits less than port B in one read, for a reason not yet
+found. The design notes give the split against code and the trim results
+at each corner.
 
-The project adds rows of its own, all met in the same run:
+The project adds rows of its own:
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | function_bits_checked | 48 or more | 60 | tt |
 | iref_ramp, reads while IREF ramps from 0 to 10 uA | 0 wrong bits | 0 of 80 | tt |
+| iref_sae_once, SAE once a read and never on a write | 0 cycles | 0 | tt |
+| wordline_precharge_gap, wordline shut to precharge on | 0 ps or more | 80.6 ps (ff) | all five |
+| sense_code0_early, split when code 0 fires, 1.08 V | 10 mV or less | 0.6 mV (ff) | all five |
+| sense_step_most, longest step between codes, 1.08 V | 40 ps or less | 36.0 ps | all five |
+| sense_step_least, shortest step between codes, 1.08 V | 20 ps or more | 0.3 ps (ss), missed | all five |
 | power_reads, reads during the power run | 0 wrong bits | 0 of 40 | tt |
-| standby_settled, drift of the standby current | 5% or less | 0.36% | ff |
+| standby_settled, drift of the standby current | 5% or less | 0.29% | ff |
 | wake_wordline, highest wordline during wake | 100 mV or less | 11.7 mV (ff) | all five |
 | wake_retention, cells off their rail after wake | 0 | 0 | all five |
-| wordline_order_lead, WLEN after the new row | 0 ps or more | 62.5 ps (ff) | all five |
-| wordline_order_glitch, old wordline during the next access | 100 mV or less | 1.0 mV | all five |
+| wordline_order_lead, WLEN after the new row | 0 ps or more | 182 ps (ff) | all five |
+| wordline_order_glitch, old wordline during the next access | 100 mV or less | 0.5 mV | all five |
 
 The open items are in `signoff/pending`, and every CI run prints them.
 
-CPU time of one run of each bench, from `signoff sim` runs of 2026-12-22 at tt unless stated:
+CPU time of one run of each bench, from `signoff sim` runs of 2026-12-22 at tt unless stated. The whole CI run took 30.0 minutes on 8 cores:
 
 | Bench | CPU minutes |
 |---|---|
 | function | 12.1 (13.1 at ss) |
-| trim, search and read | 12.2 (12.3 at ss) |
+| trim, search and read | 14.4 (20.0 at ss), from the CI run above |
+| sense_codes | 2.6 to 3.8, hand runs of the same slice |
 | iref_ramp | 8.6 |
 | power | 5.1 |
 | leakage | 1.3 to 1.6 |
