@@ -10,10 +10,7 @@ BITS = 4
 WORDS = 4
 PORTS = ("a", "b")
 
-# estimated wire loads of the intended layout, fF
-BITLINE_WIRE_FF = 8.0
-WORDLINE_WIRE_FF = 13.0
-PORT_COUPLING_FF = 0.4
+# estimated wire loads of the periphery, fF; the array's own come from its layout
 LONG_WIRE_FF = {"pre_n": 26.0, "wlen": 13.0, "sae": 13.0, "wren": 13.0, "select": 13.0,
                 "clamp": 30.0, "vbn": 20.0, "trim": 20.0}
 
@@ -32,7 +29,7 @@ def array_netlist():
         ports += names(f"bl_{port}", COLUMNS) + names(f"blb_{port}", COLUMNS)
     ports += ["vdd", "vssa", "vss"]
 
-    lines = [NOTE, "* 16 x 16 symmetric 10T cells with estimated wire loads",
+    lines = [NOTE, "* 16 x 16 symmetric 10T cells, wire loads from the extracted layout",
              ".subckt twinport_array"]
     lines += wrap(ports)
     lines.append("")
@@ -41,26 +38,6 @@ def array_netlist():
         for column in range(COLUMNS):
             lines.append(f"xr{row}c{column} wl_a{row} wl_b{row} bl_a{column} blb_a{column} "
                          f"bl_b{column} blb_b{column} vdd vssa vss twinport_bitcell")
-    lines.append("")
-    lines.append(f"* bitline wire, {BITLINE_WIRE_FF:g} fF over 40 um, half at each end")
-    half = BITLINE_WIRE_FF / 2
-    for port in PORTS:
-        for column in range(COLUMNS):
-            for line in (f"bl_{port}{column}", f"blb_{port}{column}"):
-                lines.append(f"c{line}_near {line} vss {half:g}f")
-                lines.append(f"c{line}_far {line} vss {half:g}f")
-    lines.append("")
-    lines.append(f"* wordline wire, {WORDLINE_WIRE_FF:g} fF over 64 um")
-    half = WORDLINE_WIRE_FF / 2
-    for port in PORTS:
-        for row in range(ROWS):
-            lines.append(f"cwl_{port}{row}_near wl_{port}{row} vss {half:g}f")
-            lines.append(f"cwl_{port}{row}_far wl_{port}{row} vss {half:g}f")
-    lines.append("")
-    lines.append("* port a to port b bitline coupling, what is left with a vss shield between them")
-    for column in range(COLUMNS):
-        lines.append(f"cc_bl{column} bl_a{column} bl_b{column} {PORT_COUPLING_FF:g}f")
-        lines.append(f"cc_blb{column} blb_a{column} blb_b{column} {PORT_COUPLING_FF:g}f")
     lines.append(".ends twinport_array")
     return "\n".join(lines) + "\n"
 
