@@ -1,23 +1,28 @@
 PDK_ROOT ?= $(error PDK_ROOT must point at the installed kits)
 PYTHON ?= python3
 YOSYS ?= yosys
+KLAYOUT ?= klayout
 
 BUILD := build
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PORT_PINS := clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 \
 	d3 d2 d1 d0 go we_q row3 row2 row1 row0 col3 col2 col1 col0 \
 	d_q3 d_q2 d_q1 d_q0 vddp vss
 
-.PHONY: all deps logic generated netlists benches test check demo clean
+.PHONY: all deps logic layout pictures generated netlists benches test check demo clean
 .DELETE_ON_ERROR:
 
 GENERATED_SPICE := twinport.spice twinport_array.spice
 GENERATED_BENCHES := function.sp power.sp iref_ramp.sp leakage.sp sense_codes.sp
 
-all: logic generated
+# every configuration of signoff/, the locked limits and scratch copies left out
+CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
+
+all: logic layout generated
 
 # python packages and the tools the machine must provide
 deps:
@@ -44,10 +49,10 @@ generated:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# what CI runs: unit tests, then the whole sign-off, then what is still open
+# what CI runs: unit tests, then the whole sign-off of each configuration, then what is still open
 check: deps
 	$(MAKE) test
-	signoff run signoff/twinport.toml; status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 		echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the whole macro at the typical corner, words written and read
@@ -72,6 +77,18 @@ $(BUILD)/spice/twinport_port.spice: $(BUILD)/synth/twinport_port.json scripts/sp
 	$(PYTHON) scripts/spice_supplies.py $< $@.tmp --top twinport_port \
 		--cells $(STDCELL_SPICE) --supplies vddp vss --pins "$(PORT_PINS)"
 	mv $@.tmp $@
+
+# bitcell array from the kit's PCells
+layout: $(BUILD)/layout/twinport_array.gds
+
+$(BUILD)/layout/twinport_array.gds: layout/twinport_array.py
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r $< -rd output=$@.tmp
+	mv $@.tmp $@
+
+# the pictures in doc/, committed with their generator
+pictures: $(BUILD)/layout/twinport_array.gds layout/render.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/render.py -rd gds=$< -rd folder=doc
 
 clean:
 	rm -rf $(BUILD)

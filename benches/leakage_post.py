@@ -19,7 +19,7 @@ def main():
     cells = [f"r{row}c{column}" for row in range(ROWS) for column in range(COLUMNS)]
     names = ["vdd", "rst_n_int", "clamp"] + wordlines
     vectors = [f"v({name})" if name == "vdd" else f"v(xmacro.{name})" for name in names]
-    vectors += [f"v(xmacro.xarray.x{cell}.q)" for cell in cells]
+    vectors += [f"v(xmacro.xarray.x{cell}_q)" for cell in cells]
     try:
         data = load_wrdata(folder / "leakage.data", vectors)
         waves = {"time": data["time"]}

@@ -17,7 +17,8 @@ WORDLINE_TRACK = 0.7            # Metal3, kept off the cell edge and the mirrore
 TAP_Y = -0.5                     # ntap centre, in the tap row below row 0
 
 # Metal2 tracks of the left half; the right half mirrors them, so bl_a and blb_b are outer
-TRACKS = {"vss": 0.0, "bl_a": 0.45, "vssa": 0.9, "bl_b": 1.35, "shield": 1.8, "vdd": PMOS_X}
+TRACKS = {"vss": 0.0, "bl_a": 0.45, "vssa": 0.9, "bl_b": 1.35, "vdd": PMOS_X}
+SHIELD_X = 1.8                   # vss, between bl_b and the wordline stacks
 # Metal3 rails of the tap rows
 RAILS = {"vss": -0.6, "vssa": -1.2, "vdd": -1.8}
 
@@ -125,6 +126,9 @@ for side in (1, -1):
 for x in TRACKS.values():
     box(half, "metal2", x - 0.1, bottom, x + 0.1, top)
 
+# the inner bitlines get a grounded neighbour on each side, as the outer ones have
+box(half, "metal2", SHIELD_X - 0.1, bottom, SHIELD_X + 0.1, top)
+
 # bitcell: the right half is the left turned about the centre
 bitcell = layout.create_cell("twinport_bitcell")
 bitcell.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans()))
@@ -140,8 +144,8 @@ for column in range(COLUMNS):
     box(taps, "nwell", centre - 0.46, TAP_Y, centre + 0.46, 0.0)
     box(taps, "metal1", centre - 0.13, TAP_Y - 0.2, centre + 0.13, TAP_Y + 0.2)
     via1(taps, centre, TAP_Y)
-    for x, net in [(0.0, "vss"), (TRACKS["shield"], "vss"), (TRACKS["vssa"], "vssa"), (PMOS_X, "vdd"),
-                   (WIDTH - TRACKS["vssa"], "vssa"), (WIDTH - TRACKS["shield"], "vss")]:
+    for x, net in [(0.0, "vss"), (SHIELD_X, "vss"), (TRACKS["vssa"], "vssa"), (PMOS_X, "vdd"),
+                   (WIDTH - TRACKS["vssa"], "vssa"), (WIDTH - SHIELD_X, "vss")]:
         box(taps, "metal2", left + x - 0.1, RAILS[net] - 0.15, left + x + 0.1, 0.0)
         via2(taps, left + x, RAILS[net])
     for x in (TRACKS["bl_a"], TRACKS["bl_b"], WIDTH - TRACKS["bl_b"], WIDTH - TRACKS["bl_a"]):
@@ -185,4 +189,6 @@ for row in range(ROWS):
 for name, y in RAILS.items():
     pin("metal3", name, 0.0, y - 0.15, 0.3, y + 0.15)
 
-layout.write(output)
+options = pya.SaveLayoutOptions()
+options.format = "GDS2"
+layout.write(output, options)

@@ -90,7 +90,7 @@ def iref_ramp_deck():
 def leakage_deck():
     pattern = leakage_pattern()
     (first, middle), (_, last) = LEAKAGE_WINDOWS_NS
-    cells = [f"xmacro.xarray.xr{row}c{column}.q" for row in range(ROWS) for column in range(COLUMNS)]
+    cells = [f"xmacro.xarray.xr{row}c{column}_q" for row in range(ROWS) for column in range(COLUMNS)]
     lines = ["leakage: whole macro in standby, then its wake", NOTE,
              "* checkerboard held with SLEEP high, clocks stopped and IREF removed (0 A), so",
              "* the standby current is I(VDD); vddp and vssa start near their settled levels",

@@ -39,8 +39,8 @@ def test_pwl_has_real_edges():
 
 def test_preload_puts_bit_k_of_word_w_in_column_4k_plus_w():
     lines = preload({(2, 1): 0b1000}, supply="1.2")
-    assert ".ic v(xmacro.xarray.xr2c13.q)=1.2 v(xmacro.xarray.xr2c13.qb)=0" in lines
-    assert ".ic v(xmacro.xarray.xr2c1.q)=0 v(xmacro.xarray.xr2c1.qb)=1.2" in lines
+    assert ".ic v(xmacro.xarray.xr2c13_q)=1.2 v(xmacro.xarray.xr2c13_qb)=0" in lines
+    assert ".ic v(xmacro.xarray.xr2c1_q)=0 v(xmacro.xarray.xr2c1_qb)=1.2" in lines
 
 
 def ic_levels(lines):
@@ -75,5 +75,5 @@ def test_asleep_collapses_the_periphery_and_raises_vssa():
 
 def test_preload_puts_a_stored_zero_at_the_given_low_level():
     lines = preload({(0, 0): 0b0001}, supply="1.32", low="0.21")
-    assert ".ic v(xmacro.xarray.xr0c0.q)=1.32 v(xmacro.xarray.xr0c0.qb)=0.21" in lines
-    assert ".ic v(xmacro.xarray.xr0c4.q)=0.21 v(xmacro.xarray.xr0c4.qb)=1.32" in lines
+    assert ".ic v(xmacro.xarray.xr0c0_q)=1.32 v(xmacro.xarray.xr0c0_qb)=0.21" in lines
+    assert ".ic v(xmacro.xarray.xr0c4_q)=0.21 v(xmacro.xarray.xr0c4_qb)=1.32" in lines

@@ -188,10 +188,11 @@ def preload(content, supply="{vdd}", low="0"):
     lines = []
     for (row, word), value in sorted(content.items()):
         for bit in range(BITS):
+            # the extracted array is flat, so a cell's nodes are named xrNcM_q and xrNcM_qb
             cell = f"xmacro.xarray.xr{row}c{column(bit, word)}"
             stored = (value >> bit) & 1
             q, qb = (supply, low) if stored else (low, supply)
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+            lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
     return lines
 
 
