@@ -12,8 +12,8 @@ WIDTH, HEIGHT = 5.4, 2.5
 STRIP_X = 0.9                    # nmos diffusion of the left half, vssa runs above it on Metal2
 PMOS_X = WIDTH / 2
 CROSS_X = 1.6                    # q contact of the cross-coupled poly
-WORDLINE_Y = 0.99               # poly contact of the pass gates
-WORDLINE_TRACK = 0.7            # Metal3, kept off the cell edge and the mirrored row's wordline
+WORDLINE_Y = 0.99                # poly contact of the pass gates
+WORDLINE_TRACK = 0.7             # Metal3, kept off the cell edge and the mirrored row's wordline
 TAP_Y = -0.5                     # ntap centre, in the tap row below row 0
 
 # Metal2 tracks of the left half; the right half mirrors them, so bl_a and blb_b are outer
@@ -43,7 +43,7 @@ def square(cell, layer, x, y, size):
 
 def device(cell, name, x, y, **params):
     """A kit PCell turned upright, with its first contact at (x, y)."""
-    pcell = layout.create_cell(name, "SG13_dev", {key: value for key, value in params.items()})
+    pcell = layout.create_cell(name, "SG13_dev", params)
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(x + 0.15, y - 0.15))))
 
 
@@ -112,14 +112,15 @@ via1(half, TRACKS["bl_b"], bottom)
 # wordlines: the pass-gate poly runs in to a stack up to Metal3
 for side in (1, -1):
     y = side * WORDLINE_Y
-    gate = side * 0.965
+    gate = side * 0.965          # pass-gate poly
     box(half, "poly", 1.1, gate - 0.065, 2.4, gate + 0.065)
     box(half, "poly", 2.1, y - 0.15, 2.4, y + 0.15)
     contact(half, 2.25, y)
     box(half, "metal1", 2.025, y - 0.105, 2.475, y + 0.105)
     via1(half, 2.25, y)
     track = side * WORDLINE_TRACK
-    box(half, "metal2", 2.11, min(y + side * 0.145, track - side * 0.145), 2.39, max(y + side * 0.145, track - side * 0.145))
+    ends = sorted([y + side * 0.145, track - side * 0.145])
+    box(half, "metal2", 2.11, ends[0], 2.39, ends[1])
     via2(half, 2.25, track)
     box(half, "metal3", 0.0, track - 0.1, WIDTH, track + 0.1)
 
