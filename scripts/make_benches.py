@@ -178,8 +178,10 @@ def sense_codes_deck():
     for row in range(ROWS):
         for column in range(SLICE_COLUMNS):
             lines.append(f"xr{row}c{column} wl{row} 0 bl{column} blb{column} vdd vdd vdd 0 0 twinport_bitcell")
+    # wire of the drawn array's extraction, 18 fF a bitline and 32 fF a wordline
+    lines.append("* bitline and wordline wire as extracted from the drawn array")
     for column in range(SLICE_COLUMNS):
-        lines += [f"cbl{column} bl{column} 0 8f", f"cblb{column} blb{column} 0 8f",
+        lines += [f"cbl{column} bl{column} 0 18f", f"cblb{column} blb{column} 0 18f",
                   f"xpre{column} pre_n bl{column} blb{column} vdd twinport_precharge"]
     lines += ["xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3",
               "+ dl dlb wd wdb vdd 0 twinport_colmux",
@@ -195,7 +197,7 @@ def sense_codes_deck():
               "xsae_load_reset vdd sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=12"]
     for row in range(ROWS):
         lines += [f"xwl{row}_load vdd wl{row} 0 0 sg13_lv_nmos w=0.15u l=0.13u m={2 * SLICE_OTHER_COLUMNS}",
-                  f"cwl{row} wl{row} 0 13f"]
+                  f"cwl{row} wl{row} 0 32f"]
     lines += ["", "* long wires of the port, estimates from the top netlist"]
     for node, femto in [("pre_n", 26), ("wlen", 13), ("sae", 13), ("wren", 13)]:
         lines.append(f"c{node} {node} 0 {femto}f")

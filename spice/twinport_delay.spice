@@ -18,6 +18,14 @@ xarm_inv_p arm_n arm vddp vddp sg13_lv_pmos w=2u l=0.13u
 xarm_inv_n arm_n arm vss vss sg13_lv_nmos w=1u l=0.13u
 xarm ramp arm_n vddp vddp sg13_lv_pmos w=4u l=0.13u
 
+* idle hold from the end of sae to the next access
+* with the arm pulse alone, a ramp recharged from 0 V after a read started 28 to 40 mV
+* below one left high through a write, and sae came 10 to 15 ps earlier against the
+* wordline; wl_on turns the hold off two gates ahead of start, and sae keeps it off from
+* firing to the arm pulse
+xhold_top hold_m sae vddp vddp sg13_lv_pmos w=3u l=0.13u
+xhold ramp wl_on hold_m vddp sg13_lv_pmos w=3u l=0.13u
+
 * starved pull-down, 16 times the mirror diode, about 160 uA at 10 uA of IREF
 * the tail rests at vss, so when start rises it takes the same charge off the ramp at
 * every code, which shortens code 0 and leaves the later steps alone
@@ -33,8 +41,9 @@ xfall_rd fall_m start vss vss sg13_lv_nmos w=1u l=0.13u
 * so the keeper lets go at the pulse even while SAE is still falling
 xkeep ramp done vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* base load of one code; without it code 0 fired a few ps after start, on the fixed path
-xbase vss ramp vss vss sg13_lv_nmos w=1.6u l=0.5u
+* base load; without it code 0 fired a few ps after start, on the fixed path, and the
+* idle hold's drain now takes part of its place
+xbase vss ramp vss vss sg13_lv_nmos w=0.8u l=0.5u
 
 * trim load, binary weighted, about 7 fF of gate and 2 fF of switch a code: 30 to 40 ps
 * a code at 160 uA; each load has its own set device, since its pmos switch conducts well

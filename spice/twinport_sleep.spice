@@ -7,8 +7,11 @@ xhead_drive head_off awake vdd vss sg13g2_inv_4
 xfoot_drive foot_on sleep vdd vss sg13g2_inv_4
 
 * stacked header, the middle node rises in standby and cuts the leakage of the upper device
-xhead_top head_mid head_off vdd vdd sg13_lv_pmos w=100u l=0.13u ng=50
-xhead_bottom vddp head_off head_mid vdd sg13_lv_pmos w=100u l=0.13u ng=50
+* at 100 um each, vddp sagged 60 to 80 mV at tt for the first nanosecond of an access, by
+* an amount that depended on the cycle before; 200 um halves that for about 0.3 nA a bit
+* of standby current
+xhead_top head_mid head_off vdd vdd sg13_lv_pmos w=200u l=0.13u ng=100
+xhead_bottom vddp head_off head_mid vdd sg13_lv_pmos w=200u l=0.13u ng=100
 
 * periphery decoupling, holds vddp through the clock edges behind the header
 xdecap0 vss vddp vss vss sg13_lv_nmos w=10u l=5u
