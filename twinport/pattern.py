@@ -54,7 +54,7 @@ class Read:
 
 
 class Pattern:
-    """Cycles of both ports on one in-phase clock, standby windows, and the words expected."""
+    """Cycles of both ports, in phase unless port B is delayed, standby windows, and the words expected."""
 
     def __init__(self, content, trim=7, start_ns=10.0):
         self.initial = dict(content)
@@ -62,6 +62,7 @@ class Pattern:
         self.trim = trim
         self.trim_steps = [(0.0, trim)]
         self.cycles = []
+        self.delays_b = []
         self.reads = []
         self.collisions = []
         self.sleep_windows = []
@@ -74,12 +75,18 @@ class Pattern:
         # mid-way through the idle half cycle before the next edge
         self.trim_steps.append((self.time_ns - PERIOD_NS / 4, code))
 
-    def cycle(self, access_a=None, access_b=None):
+    def cycle(self, access_a=None, access_b=None, delay_b=0.0):
+        """One cycle of both ports, port B's clock and inputs delay_b ns after port A's."""
+        if isinstance(delay_b, bool) or not isinstance(delay_b, (int, float)):
+            raise ValueError(f"port B delay {delay_b!r} is not a number")
+        if not abs(delay_b) < PERIOD_NS / 4:
+            raise ValueError(f"port B delay of {delay_b} ns is not within a quarter period")
         edge = self.time_ns
         for port, access, other in (("a", access_a, access_b), ("b", access_b, access_a)):
             if access is not None and access.kind == "read":
                 value = self.words[(access.row, access.word)]
-                read = Read(port, edge, access.row, access.word, value, self.trim)
+                port_edge = edge + delay_b if port == "b" else edge
+                read = Read(port, port_edge, access.row, access.word, value, self.trim)
                 # a read of the word that the other port writes returns undefined data
                 if other is not None and other.kind == "write" and other.address == access.address:
                     self.collisions.append(read)
@@ -89,6 +96,7 @@ class Pattern:
             if access is not None and access.kind == "write":
                 self.words[(access.row, access.word)] = access.data
         self.cycles.append((edge, access_a, access_b))
+        self.delays_b.append(float(delay_b))
         self.time_ns += PERIOD_NS
 
     def idle(self, count=1):
@@ -146,8 +154,10 @@ def port_stimulus(pattern, port, supply="{vdd}"):
     signals.update({f"addr{port}{bit}": [(0.0, "0")] for bit in range(6)})
     signals.update({f"d{port}{bit}": [(0.0, "0")] for bit in range(BITS)})
     clock = [(0.0, "0")]
-    for edge, access_a, access_b in pattern.cycles:
+    for (edge, access_a, access_b), delay_b in zip(pattern.cycles, pattern.delays_b):
         access = access_a if port == "a" else access_b
+        if port == "b":
+            edge += delay_b
         setup = edge - PERIOD_NS / 2
         signals[f"ce{port}"].append((setup, level(access is not None, supply)))
         if access is not None:
