@@ -13,6 +13,7 @@ further code adds about 4.5 minutes to the search at ss.
 """
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -22,12 +23,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from twinport.benches import initial_content  # noqa: E402
-from twinport.pattern import (BITS, POWER_UP_NS, ROWS, Pattern, power_up, preload, read,  # noqa: E402
-                              stimulus, write)
-from twinport.read_timing import read_timing, stale_rows  # noqa: E402
-from twinport.readback import SAMPLE_AFTER_NS, check_awake, misses  # noqa: E402
+from twinport.pattern import (BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column, power_up,  # noqa: E402
+                              preload, read, stimulus, write)
+from twinport.read_timing import read_timing, stale_rows, wave  # noqa: E402
+from twinport.readback import SAMPLE_AFTER_NS, check_awake, flipped_cells, misses  # noqa: E402
 from twinport.trim import CODES, TrimFailure, keep_code  # noqa: E402
-from twinport.waveform import load_wrdata, worst_split  # noqa: E402
+from twinport.waveform import crossing, load_wrdata, value_at, worst_split  # noqa: E402
 
 TRIM_VDD = 1.08
 WORST_ROW, WORST_WORD = 15, 3
@@ -43,6 +44,10 @@ OPTIONS = ".option klu method=gear reltol=1e-4"
 MAX_STEP = "0.2n"
 
 MARK = "trim-segment-done"
+
+# port B's bitline fall is placed from one step before port A's precharge release to one
+# step after its SAE, in quarters of that window, so five of the seven land inside it
+COUPLING_STEPS = range(-1, 6)
 
 
 def content(value):
@@ -96,6 +101,36 @@ def read_pattern(code):
     return pattern
 
 
+def coupling_pattern(code, delays):
+    """Port A reads row 15 word 3 while port B writes the inverse into word 3 of another row.
+
+    Port B's edge follows port A's by each delay, first in the order given and
+    then backwards with row 15 holding the inverse. Each delay has a row of its
+    own that holds port A's word before the write, so every write of port B
+    flips its cells. Between the two sweeps port A reads back the first row
+    while port B writes the inverse into row 15.
+    """
+    if len(set(delays)) != len(delays) or len(delays) >= ROWS:
+        raise ValueError(f"coupling delays {delays} must be distinct and fewer than {ROWS}")
+    rows = [row for row in range(ROWS) if row != WORST_ROW][:len(delays)]
+    pattern = Pattern(content(PATTERN) | {(row, WORST_WORD): PATTERN for row in rows},
+                      trim=code, start_ns=POWER_UP_NS)
+    pattern.cycle(read(rows[0], WORST_WORD), delay_b=delays[0])
+
+    coupled = []
+    forward = list(range(len(delays)))
+    for order in (forward, forward[::-1]):
+        if coupled:
+            flip = pattern.words[(WORST_ROW, WORST_WORD)] ^ 0xF
+            pattern.cycle(read(rows[0], WORST_WORD), write(WORST_ROW, WORST_WORD, flip), delay_b=delays[order[0]])
+        inverse = pattern.words[(WORST_ROW, WORST_WORD)] ^ 0xF
+        for index in order:
+            pattern.cycle(read(WORST_ROW, WORST_WORD), write(rows[index], WORST_WORD, inverse),
+                          delay_b=delays[index])
+            coupled.append((delays[index], pattern.reads[-1]))
+    return pattern, coupled
+
+
 def judged(pattern):
     return [access for access in pattern.reads if (access.row, access.word) == (WORST_ROW, WORST_WORD)]
 
@@ -112,7 +147,25 @@ def probes(with_lines):
     names += ["clka", "clkb", "xmacro.sae_a", "xmacro.sae_b", "xmacro.rst_n_int", "xmacro.clamp"]
     if with_lines:
         names += [f"xmacro.{line}_{port}{bit}" for port in "ab" for bit in range(BITS) for line in ("dl", "dlb")]
+        names += ["xmacro.pre_n_a"] + word_lines("b")
     return names
+
+
+def word_lines(port):
+    return [f"xmacro.{line}_{port}{column(bit, WORST_WORD)}" for bit in range(BITS) for line in ("bl", "blb")]
+
+
+def storage_nodes(row, word):
+    """The node of each bit of a word that sits high while the bit holds 1, as the preload names it."""
+    empty = set(preload({(row, word): 0}, supply="high", low="low"))
+    nodes = []
+    for bit in range(BITS):
+        changed = [line for line in preload({(row, word): 1 << bit}, supply="high", low="low") if line not in empty]
+        found = [node for line in changed for node in re.findall(r"v\(([^)]+)\)=high", line)]
+        if len(found) != 1:
+            raise RuntimeError(f"the preload of row {row} word {word} bit {bit} names {found} as its storage node")
+        nodes.append(found[0])
+    return nodes
 
 
 def saved(with_lines):
@@ -238,6 +291,149 @@ def simulate_read(folder, code):
     return pattern, waves
 
 
+def port_a_window(waves, edge_ns, supply):
+    """Port A's clock edge, precharge release and SAE, each at half supply, in s."""
+    time = wave(waves, "time")
+    half = supply / 2
+    edge = edge_ns * 1e-9
+    end = edge + PERIOD_NS / 2 * 1e-9
+    clock = crossing(time, wave(waves, "clka"), half, True, edge - 1e-9, end)
+    release = crossing(time, wave(waves, "pre_n_a"), half, True, clock, end)
+    sense = crossing(time, wave(waves, "sae_a"), half, True, clock, end)
+    return clock, release, sense
+
+
+def port_b_fall(waves, edge_ns, data, supply):
+    """Port B's clock edge and the first of its word-3 bitlines that its write data pulls below half supply, in s."""
+    time = wave(waves, "time")
+    half = supply / 2
+    edge = edge_ns * 1e-9
+    end = edge + PERIOD_NS / 2 * 1e-9
+    clock = crossing(time, wave(waves, "clkb"), half, True, edge - 1e-9, end)
+    falls = []
+    for bit in range(BITS):
+        # a written 0 pulls the true line
+        line = "blb_b" if (data >> bit) & 1 else "bl_b"
+        falls.append(crossing(time, wave(waves, f"{line}{column(bit, WORST_WORD)}"), half, False, clock, end))
+    return clock, min(falls)
+
+
+def coupling_delays(pattern, waves, supply):
+    """Delays of port B's edge that place its bitline fall across port A's sensing window, in ns.
+
+    The window runs from port A's precharge release to its SAE on the judged
+    reads of the read at the kept code, and port B's fall is taken on its
+    write of the same word there.
+    """
+    windows = [port_a_window(waves, access.edge_ns, supply) for access in judged(pattern) if access.port == "a"]
+    falls = [port_b_fall(waves, edge + delay_b, access_b.data, supply)
+             for (edge, _, access_b), delay_b in zip(pattern.cycles, pattern.delays_b)
+             if access_b is not None and access_b.kind == "write" and access_b.word == WORST_WORD]
+    if not windows or not falls:
+        raise RuntimeError("the read pattern has no port A read or port B write of the judged word")
+    release = sum(opened - clock for clock, opened, _ in windows) / len(windows)
+    sense = sum(fired - clock for clock, _, fired in windows) / len(windows)
+    fall = sum(low - clock for clock, low in falls) / len(falls)
+    print(f"port A window after CLKA: precharge release {release * 1e9:.3f} ns, SAE {sense * 1e9:.3f} ns; "
+          f"port B bitline fall after CLKB {fall * 1e9:.3f} ns", file=sys.stderr)
+    if not 0 < release < sense:
+        raise RuntimeError(f"port A's precharge release at {release:g} s does not precede its SAE at {sense:g} s")
+    step = (sense - release) / 4
+    return [round((release - fall + index * step) * 1e9, 3) for index in COUPLING_STEPS]
+
+
+def coupling_probes(cells):
+    names = [f"q{port}{bit}" for port in "ab" for bit in range(BITS)]
+    names += ["clka", "clkb", "xmacro.sae_a", "xmacro.rst_n_int", "xmacro.clamp", "xmacro.pre_n_a"]
+    names += [f"xmacro.{line}_a{bit}" for bit in range(BITS) for line in ("dl", "dlb")]
+    names += word_lines("a") + word_lines("b") + list(cells.values())
+    return names
+
+
+def simulate_coupling(folder, code, delays):
+    pattern, coupled = coupling_pattern(code, delays)
+    cells = {}
+    for (row, word) in {(access.row, access.word) for _, _, access in pattern.cycles if access is not None}:
+        for bit, node in enumerate(storage_nodes(row, word)):
+            cells[f"r{row}c{column(bit, word)}"] = node
+    names = coupling_probes(cells)
+    vectors = " ".join(f"v({name})" for name in names)
+    data = "coupling.data"
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"save {vectors}", "run", f"wrdata {data} {vectors}", ".endc"]
+    text = deck(f"trim coupling: port A reads while port B writes the inverse in the same column, code {code}",
+                ["port B's edge delayed so its bitline fall crosses port A's sensing window, both values",
+                 "benches/trim.py prints coupling_errors and coupling_split_mv",
+                 "every corner, one sample"], pattern, "{vdd}", control)
+    (folder / "coupling.sp").write_text(text)
+    (folder / data).unlink(missing_ok=True)
+    before = cpu_minutes()
+    with open(folder / "coupling.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "coupling.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    print(f"coupling: {cpu_minutes() - before:.1f} CPU minutes", file=sys.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on coupling.sp (exit {result.returncode}), see coupling.log")
+    loaded = load_wrdata(folder / data, [f"v({name})" for name in names])
+    waves = {"time": loaded["time"]} | {name.removeprefix("xmacro."): loaded[f"v({name})"] for name in names}
+    waves |= {label: loaded[f"v({node})"] for label, node in cells.items()}
+    check_reached(waves, pattern.stop_ns, "coupling")
+    return pattern, coupled, waves
+
+
+def coupled_read(waves, access, delay, supply):
+    """Port B's bitline fall, port A's precharge release and SAE after CLKA (s), and the least split at SAE (V)."""
+    clock, release, sense = port_a_window(waves, access.edge_ns, supply)
+    _, fall = port_b_fall(waves, access.edge_ns + delay, access.value ^ 0xF, supply)
+    split = float("inf")
+    for bit in range(BITS):
+        dl = value_at(waves["time"], wave(waves, f"dl_a{bit}"), sense)
+        dlb = value_at(waves["time"], wave(waves, f"dlb_a{bit}"), sense)
+        split = min(split, dl - dlb if (access.value >> bit) & 1 else dlb - dl)
+    return fall - clock, release - clock, sense - clock, split
+
+
+def wrong_writes(pattern, waves, supply):
+    """Cells of port B's writes off the rail of the written bit, one cycle's sample time after each write."""
+    found = []
+    for (edge, _, access), delay_b in zip(pattern.cycles, pattern.delays_b):
+        if access is not None and access.kind == "write":
+            when = (edge + delay_b + SAMPLE_AFTER_NS) * 1e-9
+            found += flipped_cells(waves, {(access.row, access.word): access.data}, supply, when)
+    return found
+
+
+def coupling(folder, code, delays, supply):
+    print("coupling delays of port B (ns): " + " ".join(f"{delay:.3f}" for delay in delays), file=sys.stderr)
+    pattern, coupled, waves = simulate_coupling(folder, code, delays)
+    check_awake(waves, [edge for edge, _, _ in pattern.cycles], supply)
+    wrong_reads = misses(waves, pattern.reads, supply)
+    wrong_cells = wrong_writes(pattern, waves, supply)
+
+    inside, least = set(), float("inf")
+    for delay, access in coupled:
+        fall, release, sense, split = coupled_read(waves, access, delay, supply)
+        least = min(least, split)
+        if release <= fall <= sense:
+            inside.add((delay, access.value))
+        print(f"coupling delay {delay:.3f} ns, word {access.value:#x}: B's bitline fall {fall * 1e9:.3f} ns, "
+              f"A's precharge release {release * 1e9:.3f} ns, SAE {sense * 1e9:.3f} ns, "
+              f"least split {split * 1e3:.1f} mV", file=sys.stderr)
+    for access, bit, expected, level in wrong_reads:
+        print(f"coupling: port {access.port} read row {access.row} word {access.word} at {access.edge_ns:g} ns, "
+              f"bit {bit} at {level:.3f} V for {expected}", file=sys.stderr)
+    for row, index in wrong_cells:
+        print(f"coupling: port B's write left cell r{row}c{index} off its rail", file=sys.stderr)
+
+    # a sweep that missed the window has not tested the case
+    for value in {access.value for _, access in coupled}:
+        if sum(1 for _, held in inside if held == value) < 3:
+            raise RuntimeError(f"fewer than three delays put port B's bitline fall inside port A's window "
+                               f"for word {value:#x}")
+    print(f"coupling_errors = {len(wrong_reads) + len(wrong_cells)}")
+    print(f"coupling_split_mv = {least * 1e3:.2f}")
+
+
 def run(folder, supply):
     errors = search(folder)
     print("search errors per code: " + " ".join(str(errors.get(code, "-")) for code in range(CODES)),
@@ -268,6 +464,8 @@ def run(folder, supply):
     print(f"split_mv = {split_v * 1e3:.2f}")
     print(f"split_balance = {balance:.4f}")
     print(f"pattern_errors = {pattern_errors}")
+
+    coupling(folder, code, coupling_delays(pattern, waves, supply), supply)
     return 0
 
 
