@@ -102,32 +102,26 @@ def read_pattern(code):
 
 
 def coupling_pattern(code, delays):
-    """Port A reads row 15 word 3 while port B writes the inverse into word 3 of another row.
+    """Port A reads word 3 of rows 15 and 0 in turn while port B writes the inverse into word 3 of a third row.
 
-    Port B's edge follows port A's by each delay, first in the order given and
-    then backwards with row 15 holding the inverse. Each delay has a row of its
-    own that holds port A's word before the write, so every write of port B
-    flips its cells. Between the two sweeps port A reads back the first row
-    while port B writes the inverse into row 15.
+    Rows 15 and 0 hold opposite words, so each of port A's reads follows one
+    of the other value and every bit is judged both ways at every delay of
+    port B's edge. Each delay has a row of its own, whose word port B flips
+    at both of its writes.
     """
-    if len(set(delays)) != len(delays) or len(delays) >= ROWS:
-        raise ValueError(f"coupling delays {delays} must be distinct and fewer than {ROWS}")
-    rows = [row for row in range(ROWS) if row != WORST_ROW][:len(delays)]
+    if len(set(delays)) != len(delays) or len(delays) > ROWS - 2:
+        raise ValueError(f"coupling delays {delays} must be distinct and at most {ROWS - 2}")
+    rows = [row for row in range(ROWS) if row not in (WORST_ROW, OTHER_ROW)][:len(delays)]
     pattern = Pattern(content(PATTERN) | {(row, WORST_WORD): PATTERN for row in rows},
                       trim=code, start_ns=POWER_UP_NS)
-    pattern.cycle(read(rows[0], WORST_WORD), delay_b=delays[0])
+    pattern.cycle(read(OTHER_ROW, WORST_WORD), delay_b=delays[0])
 
     coupled = []
-    forward = list(range(len(delays)))
-    for order in (forward, forward[::-1]):
-        if coupled:
-            flip = pattern.words[(WORST_ROW, WORST_WORD)] ^ 0xF
-            pattern.cycle(read(rows[0], WORST_WORD), write(WORST_ROW, WORST_WORD, flip), delay_b=delays[order[0]])
-        inverse = pattern.words[(WORST_ROW, WORST_WORD)] ^ 0xF
-        for index in order:
-            pattern.cycle(read(WORST_ROW, WORST_WORD), write(rows[index], WORST_WORD, inverse),
-                          delay_b=delays[index])
-            coupled.append((delays[index], pattern.reads[-1]))
+    for delay, row in zip(delays, rows):
+        for accessed in (WORST_ROW, OTHER_ROW):
+            inverse = pattern.words[(accessed, WORST_WORD)] ^ 0xF
+            pattern.cycle(read(accessed, WORST_WORD), write(row, WORST_WORD, inverse), delay_b=delay)
+            coupled.append((delay, pattern.reads[-1]))
     return pattern, coupled
 
 
@@ -352,6 +346,7 @@ def coupling_probes(cells):
 
 def simulate_coupling(folder, code, delays):
     pattern, coupled = coupling_pattern(code, delays)
+    check_pattern(pattern)
     cells = {}
     for (row, word) in {(access.row, access.word) for _, _, access in pattern.cycles if access is not None}:
         for bit, node in enumerate(storage_nodes(row, word)):
@@ -410,12 +405,12 @@ def coupling(folder, code, delays, supply):
     wrong_reads = misses(waves, pattern.reads, supply)
     wrong_cells = wrong_writes(pattern, waves, supply)
 
-    inside, least = set(), float("inf")
+    halves, least = set(), float("inf")
     for delay, access in coupled:
         fall, release, sense, split = coupled_read(waves, access, delay, supply)
         least = min(least, split)
         if release <= fall <= sense:
-            inside.add((delay, access.value))
+            halves.add((access.row, fall >= (release + sense) / 2))
         print(f"coupling delay {delay:.3f} ns, word {access.value:#x}: B's bitline fall {fall * 1e9:.3f} ns, "
               f"A's precharge release {release * 1e9:.3f} ns, SAE {sense * 1e9:.3f} ns, "
               f"least split {split * 1e3:.1f} mV", file=sys.stderr)
@@ -425,11 +420,11 @@ def coupling(folder, code, delays, supply):
     for row, index in wrong_cells:
         print(f"coupling: port B's write left cell r{row}c{index} off its rail", file=sys.stderr)
 
-    # a sweep that missed the window has not tested the case
-    for value in {access.value for _, access in coupled}:
-        if sum(1 for _, held in inside if held == value) < 3:
-            raise RuntimeError(f"fewer than three delays put port B's bitline fall inside port A's window "
-                               f"for word {value:#x}")
+    # a sweep that missed part of the window has not tested the case
+    for row in {access.row for _, access in coupled}:
+        if {(row, False), (row, True)} - halves:
+            raise RuntimeError(f"port B's bitline fall did not land in both halves of port A's window "
+                               f"on the reads of row {row}")
     print(f"coupling_errors = {len(wrong_reads) + len(wrong_cells)}")
     print(f"coupling_split_mv = {least * 1e3:.2f}")
 

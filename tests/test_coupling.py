@@ -105,16 +105,27 @@ def test_every_port_b_write_flips_its_cells():
         if access_b is not None:
             assert access_b.data == words[(access_b.row, access_b.word)] ^ 0xF
             words[(access_b.row, access_b.word)] = access_b.data
-    assert [delay for delay, _ in coupled] == delays + delays[::-1]
-    assert {access.value for _, access in coupled} == {trim.PATTERN, trim.PATTERN ^ 0xF}
+    assert [delay for delay, _ in coupled] == [delay for delay in delays for _ in range(2)]
+    assert [access.row for _, access in coupled] == [15, 0] * len(delays)
+
+
+def test_each_coupled_read_follows_the_other_value_beside_an_inverse_write():
+    pattern, coupled = trim.coupling_pattern(3, [-0.1, 0.0, 0.1, 0.2, 0.3])
+    trim.check_pattern(pattern)
+    previous = {}
+    for read_a in pattern.reads:
+        previous[read_a.edge_ns] = previous.get("last")
+        previous["last"] = read_a.value
     for delay, access in coupled:
-        (edge, _, access_b), delay_b = next(
-            (cycle, delay_b) for cycle, delay_b in zip(pattern.cycles, pattern.delays_b) if cycle[0] == access.edge_ns)
-        assert delay_b == delay and access_b.data == access.value ^ 0xF and access_b.word == access.word
-        assert access_b.row != access.row
+        index = next(index for index, cycle in enumerate(pattern.cycles) if cycle[0] == access.edge_ns)
+        _, _, access_b = pattern.cycles[index]
+        assert pattern.delays_b[index] == delay
+        assert access_b.data == access.value ^ 0xF and access_b.word == access.word
+        assert access_b.row not in (access.row, 15, 0)
+        assert previous[access.edge_ns] == access.value ^ 0xF
 
 
-@pytest.mark.parametrize("delays", [[0.1, 0.1, 0.2], [0.01 * index for index in range(16)]])
+@pytest.mark.parametrize("delays", [[0.1, 0.1, 0.2], [0.01 * index for index in range(15)]])
 def test_garbled_delays_fail(delays):
     with pytest.raises(ValueError):
         trim.coupling_pattern(3, delays)
