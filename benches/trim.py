@@ -7,9 +7,13 @@ code, and is stopped after the first code without a wrong bit. The kept code
 is that one plus one step. A second transient at the corner's VDD reads both
 values on both ports at the kept code and prints code, read_access_ns,
 split_mv, split_balance and pattern_errors. A failed trim prints none of them
-and exits with 1. Every corner, one sample each. CPU with code 0 passing is 5
-minutes for the search and 7 for the read at tt, 5 and 8 at ss, and each
-further code adds about 4.5 minutes to the search at ss.
+and exits with 1. A third transient, at the same VDD and code, has port B
+write the inverse word into port A's read column while port A reads, with
+port B's bitline fall swept across port A's sensing window as the read
+transient measured it, and prints coupling_errors and coupling_split_mv.
+Every corner, one sample each. CPU with code 0 passing is 5 minutes for the
+search and 7 for the read at tt, 5 and 8 at ss, and each further code adds
+about 4.5 minutes to the search at ss.
 """
 
 import os
