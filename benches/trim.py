@@ -13,7 +13,9 @@ port B's bitline fall swept across port A's sensing window as the read
 transient measured it, and prints coupling_errors and coupling_split_mv.
 Every corner, one sample each. CPU with code 0 passing is 5 minutes for the
 search and 7 for the read at tt, 5 and 8 at ss, and each further code adds
-about 4.5 minutes to the search at ss.
+about 4.5 minutes to the search at ss. The coupling transient takes 15 CPU
+minutes at tt and 16 at ss, which brought the whole bench at ss to 35
+minutes on a shared machine.
 """
 
 import os
@@ -363,7 +365,7 @@ def simulate_coupling(folder, code, delays):
     text = deck(f"trim coupling: port A reads while port B writes the inverse in the same column, code {code}",
                 ["port B's edge delayed so its bitline fall crosses port A's sensing window, both values",
                  "benches/trim.py prints coupling_errors and coupling_split_mv",
-                 "every corner, one sample"], pattern, "{vdd}", control)
+                 "every corner, one sample; 15 CPU minutes at tt, 16 at ss"], pattern, "{vdd}", control)
     (folder / "coupling.sp").write_text(text)
     (folder / data).unlink(missing_ok=True)
     before = cpu_minutes()
