@@ -48,12 +48,13 @@ PATTERN = 0x5
 # iref. At 1e-4 a maximum step of 50 ps to 0.5 ns moves no figure by 1 ps or 1 mV.
 OPTIONS = ".option klu method=gear reltol=1e-4"
 MAX_STEP = "0.2n"
+SEARCH_MAX_STEP = "0.5n"
 
 MARK = "trim-segment-done"
 
-# port B's bitline fall is placed from one step before port A's precharge release to one
-# step after its SAE, in quarters of that window, so five of the seven land inside it
-COUPLING_STEPS = range(-1, 6)
+# port B's bitline fall is placed from port A's precharge release to its SAE, in quarters
+# of that window
+COUPLING_STEPS = range(5)
 
 
 def content(value):
@@ -69,9 +70,12 @@ def search_group(pattern, value):
 
     The other row's word in the same column holds the opposite data at every
     read, so a wordline that is slow to close pulls the read the wrong way.
+    The first reads of the group take both words of that column in turn, so
+    each port also reads one value straight after reading the other, the
+    case that the read at the kept code found the weakest.
     """
     inverse = value ^ 0xF
-    pattern.cycle(write(OTHER_ROW, WORST_WORD, inverse), write(OTHER_ROW, NEIGHBOUR_WORD, inverse))
+    pattern.cycle(read(OTHER_ROW, WORST_WORD), read(OTHER_ROW, WORST_WORD))
     pattern.cycle(read(WORST_ROW, WORST_WORD), read(WORST_ROW, WORST_WORD))
     pattern.cycle(write(OTHER_ROW, WORST_WORD, value), write(WORST_ROW, WORST_WORD, inverse))
     pattern.cycle(read(WORST_ROW, WORST_WORD), write(OTHER_ROW, WORST_WORD, value))
@@ -172,7 +176,7 @@ def saved(with_lines):
     return " ".join(f"v({name})" for name in probes(with_lines))
 
 
-def deck(title, notes, pattern, supply, control):
+def deck(title, notes, pattern, supply, control, max_step=MAX_STEP):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = [title] + [f"* {note}" for note in notes] + [
@@ -181,7 +185,7 @@ def deck(title, notes, pattern, supply, control):
     lines.append("")
     lines += preload(pattern.initial, supply=supply)
     lines += power_up(supply=supply)
-    lines += ["", OPTIONS, f".tran 50p {pattern.stop_ns:.1f}n 0 {MAX_STEP} uic"]
+    lines += ["", OPTIONS, f".tran 50p {pattern.stop_ns:.1f}n 0 {max_step} uic"]
     lines += control + [".end"]
     return "\n".join(lines) + "\n"
 
@@ -222,7 +226,7 @@ def search(folder):
                 ["wrong Q bits per code, TRIM stepped up between groups on row 15 word 3, both ports",
                  "run by benches/trim.py in ngspice -p, paused after each code and stopped at the first pass",
                  "every corner, one sample; 5 CPU minutes to code 0 and about 4.5 more a code at ss"],
-                pattern, f"{TRIM_VDD}", [])
+                pattern, f"{TRIM_VDD}", [], SEARCH_MAX_STEP)
     (folder / "search.sp").write_text(text)
     data_file = folder / "search.data"
     data_file.unlink(missing_ok=True)
