@@ -130,10 +130,11 @@ class Run:
     bench: str
     corner: str
     at: str = ""
+    tag: str = ""
 
     @property
     def label(self):
-        return f"{self.bench}_{self.corner}"
+        return f"{self.bench}{self.tag}_{self.corner}"
 
 
 def sim(config, run, folder, extra_at=""):
@@ -174,7 +175,12 @@ def trim_chain(config, folder):
         return records
     for corner in READ_CORNERS:
         records.append(sim(config, Run("trim", corner.name), folder, f"trim_code={code}"))
-    return records
+    return records + trim_searches(config, folder)
+
+
+def trim_searches(config, folder):
+    # where the first pass lies at -40 and 85 C shows how much of the guard step the temperature takes
+    return [sim(config, Run("trim", corner.name, "search_only=1", "_search"), folder) for corner in READ_CORNERS]
 
 
 def plan():
@@ -193,6 +199,8 @@ def run_all(config, folder, jobs, only):
         futures = []
         if not only or "trim" in only:
             futures.append(pool.submit(trim_chain, config, folder))
+        elif "trim_search" in only:
+            futures.append(pool.submit(trim_searches, config, folder))
         futures += [pool.submit(sim, config, run, folder) for run in runs]
         for future in futures:
             future.result()
@@ -209,15 +217,15 @@ def figures_of(log_text):
     return figures
 
 
-def table_rows(folder):
+ROW = re.compile(r"row (\S+), (\w+)[^:]*: (.+?) \((.+)\) at (\S+)")
+
+
+def rows_of(log_text):
     rows = []
-    table = folder / "spec" / "table.md"
-    if not table.exists():
-        return rows
-    for line in table.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 8:
-            rows.append(dict(zip(["row", "limit", "worst", "unit", "where", "least", "greatest", "status"], cells)))
+    for line in log_text.splitlines():
+        match = ROW.fullmatch(line.strip())
+        if match:
+            rows.append(dict(zip(["row", "status", "worst", "limit", "where"], match.groups())))
     return rows
 
 
@@ -231,20 +239,31 @@ def command_figures(folder):
     return figures
 
 
+def outcome(record):
+    # signoff sim exits 1 on a missed row as well as on a failed run
+    missed = any(row["status"].startswith("missed") for row in record["rows"])
+    if record["exit"] == 0 and record["figures"]:
+        return "ran"
+    if record["exit"] == 1 and missed and record["figures"]:
+        return "row missed"
+    return f"failed (exit {record['exit']})"
+
+
 def summarize(folder):
     records = [json.loads(path.read_text()) for path in sorted(folder.glob("*.json")) if path.name != "summary.json"]
     order = {crossing.name: index for index, crossing in enumerate(CROSSINGS + [TRIM_CORNER] + READ_CORNERS)}
     records.sort(key=lambda record: (record["bench"], order.get(record["corner"], 99)))
-    lines = ["| Bench | Crossing | Exit | Figures | Rows |", "|---|---|---|---|---|"]
+    lines = ["| Bench | Crossing | Outcome | Figures | Rows |", "|---|---|---|---|---|"]
     for record in records:
-        run_folder = folder / f"{record['bench']}_{record['corner']}"
+        run_folder = ROOT / record["log"].removesuffix(".log")
         log_text = (ROOT / record["log"]).read_text()
         record["figures"] = figures_of(log_text) | command_figures(run_folder)
-        record["rows"] = table_rows(run_folder)
+        record["rows"] = rows_of(log_text)
         figures = ", ".join(f"{name} {value}" for name, value in record["figures"].items()) or "none"
         rows = ", ".join(f"{row['row']} {row['worst']} ({row['limit']}) {row['status']}" for row in record["rows"])
         corner = record["corner"] + (f" at {record['at']}" if record["at"] else "")
-        lines.append(f"| {record['bench']} | {corner} | {record['exit']} | {figures} | {rows or '-'} |")
+        record["outcome"] = outcome(record)
+        lines.append(f"| {record['bench']} | {corner} | {record['outcome']} | {figures} | {rows or '-'} |")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
@@ -252,9 +271,9 @@ def summarize(folder):
     head = [f"Crossings, commit {commit.stdout.strip()}{' with local changes' if dirty else ''}, summary of {stamp}", ""]
     (folder / "summary.md").write_text("\n".join(head + lines) + "\n")
     (folder / "summary.json").write_text(json.dumps(records, indent=1) + "\n")
-    failed = [record for record in records if record["exit"] != 0]
-    expected = len(plan()) + 1 + len(READ_CORNERS)
-    print(f"{len(records)} runs of {expected}, {len(failed)} ended non-zero; see {folder / 'summary.md'}")
+    failed = [record for record in records if record["outcome"] != "ran"]
+    expected = len(plan()) + 1 + 2 * len(READ_CORNERS)
+    print(f"{len(records)} runs of {expected}, {len(failed)} failed or missed a row; see {folder / 'summary.md'}")
     return 1 if failed or len(records) < expected else 0
 
 
@@ -262,7 +281,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--only", nargs="*", default=[], help="benches to run, trim for the trim chain")
+    parser.add_argument("--only", nargs="*", default=[], help="benches to run, trim for the trim chain, trim_search for its searches alone")
     parser.add_argument("--summary", action="store_true", help="only rebuild the summary")
     args = parser.parse_args()
     folder = args.folder.resolve()

@@ -60,9 +60,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     forced = os.environ.get("SIGNOFF_TRIM_CODE")
+    search_only = float(os.environ.get("SIGNOFF_SEARCH_ONLY", "0")) != 0
     bench = load_trim_bench()
     try:
         code = int(float(forced)) if forced else search(bench, folder)
+        if search_only:
+            print(f"code = {code}")
+            return 0
         pattern_errors = read(bench, folder, code, supply)
     except TrimFailure as failure:
         print(f"crossings_trim: trim failed: {failure}", file=sys.stderr)
