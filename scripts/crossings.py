@@ -175,12 +175,12 @@ def trim_chain(config, folder):
         return records
     for corner in READ_CORNERS:
         records.append(sim(config, Run("trim", corner.name), folder, f"trim_code={code}"))
-    return records + trim_searches(config, folder)
+    return records
 
 
-def trim_searches(config, folder):
+def trim_searches():
     # where the first pass lies at -40 and 85 C shows how much of the guard step the temperature takes
-    return [sim(config, Run("trim", corner.name, "search_only=1", "_search"), folder) for corner in READ_CORNERS]
+    return [Run("trim", corner.name, "search_only=1", "_search") for corner in READ_CORNERS]
 
 
 def plan():
@@ -199,8 +199,8 @@ def run_all(config, folder, jobs, only):
         futures = []
         if not only or "trim" in only:
             futures.append(pool.submit(trim_chain, config, folder))
-        elif "trim_search" in only:
-            futures.append(pool.submit(trim_searches, config, folder))
+        if not only or "trim" in only or "trim_search" in only:
+            runs = trim_searches() + runs
         futures += [pool.submit(sim, config, run, folder) for run in runs]
         for future in futures:
             future.result()
@@ -208,16 +208,16 @@ def run_all(config, folder, jobs, only):
 
 # summary
 
-def figures_of(log_text):
+def figures_of(log_text, bench):
     figures = {}
     for line in log_text.splitlines():
         head, _, tail = line.partition(": ")
-        if tail and " " in head and "=" in tail:
+        if tail and head.startswith(f"{bench} "):
             figures |= {name: value for name, value in FIGURE.findall(tail)}
     return figures
 
 
-ROW = re.compile(r"row (\S+), (\w+)[^:]*: (.+?) \((.+)\) at (\S+)")
+ROW = re.compile(r"row (\S+), (\w+)[^:]*: (.+?) \((.+)\) at (.+)")
 
 
 def rows_of(log_text):
@@ -252,12 +252,12 @@ def outcome(record):
 def summarize(folder):
     records = [json.loads(path.read_text()) for path in sorted(folder.glob("*.json")) if path.name != "summary.json"]
     order = {crossing.name: index for index, crossing in enumerate(CROSSINGS + [TRIM_CORNER] + READ_CORNERS)}
-    records.sort(key=lambda record: (record["bench"], order.get(record["corner"], 99)))
+    records.sort(key=lambda record: (record["bench"], order.get(record["corner"], 99), record["log"]))
     lines = ["| Bench | Crossing | Outcome | Figures | Rows |", "|---|---|---|---|---|"]
     for record in records:
         run_folder = ROOT / record["log"].removesuffix(".log")
         log_text = (ROOT / record["log"]).read_text()
-        record["figures"] = figures_of(log_text) | command_figures(run_folder)
+        record["figures"] = figures_of(log_text, record["bench"]) | command_figures(run_folder)
         record["rows"] = rows_of(log_text)
         figures = ", ".join(f"{name} {value}" for name, value in record["figures"].items()) or "none"
         rows = ", ".join(f"{row['row']} {row['worst']} ({row['limit']}) {row['status']}" for row in record["rows"])
