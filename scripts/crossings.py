@@ -50,6 +50,8 @@ TRIM_BENCH = {
     "command": "python3 scripts/crossings_trim.py",
     "minutes": 40,
 }
+# no rows, since it prints no read figures
+TRIM_SEARCH_BENCH = TRIM_BENCH | {"name": "trim_search", "command": "python3 scripts/crossings_trim.py --search-only"}
 
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf)\b")
 
@@ -117,6 +119,7 @@ def write_config(path):
     for bench in benches:
         lines += toml_table("[[bench]]", bench)
     lines += toml_table("[[bench]]", TRIM_BENCH | {"cell": trim["cell"]})
+    lines += toml_table("[[bench]]", TRIM_SEARCH_BENCH | {"cell": trim["cell"]})
     for row in rows_for(names, limits.get("spec", []) + project.get("spec", [])):
         lines += toml_table("[[spec]]", row)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -130,11 +133,10 @@ class Run:
     bench: str
     corner: str
     at: str = ""
-    tag: str = ""
 
     @property
     def label(self):
-        return f"{self.bench}{self.tag}_{self.corner}"
+        return f"{self.bench}_{self.corner}"
 
 
 def sim(config, run, folder, extra_at=""):
@@ -180,7 +182,7 @@ def trim_chain(config, folder):
 
 def trim_searches():
     # where the first pass lies at -40 and 85 C shows how much of the guard step the temperature takes
-    return [Run("trim", corner.name, "search_only=1", "_search") for corner in READ_CORNERS]
+    return [Run("trim_search", corner.name) for corner in READ_CORNERS]
 
 
 def plan():

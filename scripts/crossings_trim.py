@@ -60,7 +60,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     forced = os.environ.get("SIGNOFF_TRIM_CODE")
-    search_only = float(os.environ.get("SIGNOFF_SEARCH_ONLY", "0")) != 0
+    search_only = "--search-only" in sys.argv[1:]
     bench = load_trim_bench()
     try:
         code = int(float(forced)) if forced else search(bench, folder)
