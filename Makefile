@@ -74,7 +74,7 @@ $(BUILD)/spice/twinport_port.spice: $(BUILD)/synth/twinport_port.json scripts/sp
 	mv $@.tmp $@
 
 # shortest bench of each block at the crossings of the ranges, and a trim taken at 25 C read at -40 and 85 C
-# outside CI, two simulations at a time; about 70 minutes, and the summary goes to build/crossings/runs
+# outside CI, two simulations at a time; about 75 minutes, and the summary goes to build/crossings/runs
 .PHONY: crossings
 crossings: logic
 	$(PYTHON) scripts/crossings.py $(BUILD)/crossings

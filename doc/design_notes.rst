@@ -368,3 +368,324 @@ corner, sense_step_least missed (0.3 ps at ss, 12.7 ps at tt, 20.0 ps at ff).
 Since the access now also waits for the arm pulse, WLEN follows the new row
 by 182 ps (ff) to 424 ps (ss) in the wordline_order bench, with the old row
 under 0.6 mV, and read_access grew to 1.93 ns at ss.
+
+Crossings
+---------
+
+The locked corners pair slow transistors with the low supply and cold, and
+fast ones with the high supply and hot. The crossings below take the other
+combinations that the ranges allow. Each block's shortest bench was run
+once at each, nominal (no mismatch samples), on the schematic with estimated
+wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - VDD (V)
+     - Temperature (C)
+     - Res, cap and HBT
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+   * - sf_hot
+     - sf
+     - 1.08
+     - 85
+     - typical
+   * - fs_cold
+     - fs
+     - 1.08
+     - -40
+     - typical
+   * - ss_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+
+``make crossings`` runs them outside CI. ``scripts/crossings.py`` writes
+``build/crossings/crossings.toml`` with the library, cells and benches of
+``signoff/twinport.toml``, the crossings as corners, and every row of the
+project and the lock on those benches that takes no samples and is not a
+stretch row. The rows are copied without their ``corners``, so signoff
+judges each of them at the crossing it runs. Each run is ``signoff sim
+build/crossings/crossings.toml BENCH --corner NAME`` in a folder of its own
+under ``build/crossings/runs``, two at a time, and ``summary.md`` there
+collects the figures and rows. The sense_codes bench runs at 1.08 V at every
+crossing, as its rows ask.
+
+The figures below are from ``make crossings`` on 2026-12-23 with the
+scripts of commit 210b709, and from ``python3 scripts/crossings.py
+build/crossings --only trim_search`` with those of commit b3a3936. Both ran
+the circuits, benches and measurement code of commit f1b6c2c, which later
+commits leave unchanged. Each function run took 11.0 to 12.8 minutes on a
+machine shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or figure
+     - Limit
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+     - ss_bcs
+     - ff_wcs
+     - Result
+   * - function_corners (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - function_bits_checked (bits)
+     - 48 or more
+     - 60
+     - 60
+     - 60
+     - 60
+     - 60
+     - 60
+     - met
+   * - wordline_precharge_gap (ps)
+     - 0 or more
+     - 220.9
+     - 85.6
+     - 151.3
+     - 200.3
+     - 245.7
+     - 80.6
+     - met
+   * - wordline_order_lead (ps)
+     - 0 or more
+     - 431.0
+     - 174.2
+     - 325.8
+     - 340.0
+     - 419.6
+     - 182.5
+     - met
+   * - wordline_order_glitch (mV)
+     - 100 or less
+     - 0.36
+     - 0.55
+     - 0.34
+     - 0.43
+     - 0.35
+     - 0.51
+     - met
+   * - sense_code0_early at 1.08 V (mV)
+     - 10 or less
+     - -0.1
+     - 2.8
+     - 0.0
+     - 0.5
+     - 0.0
+     - 0.8
+     - met
+   * - sense_step_most at 1.08 V (ps)
+     - 40 or less
+     - 36.3
+     - 35.5
+     - 36.8
+     - 34.1
+     - 34.7
+     - 35.3
+     - met
+   * - sense_step_least at 1.08 V (ps)
+     - 20 or more
+     - 5.3
+     - 19.7
+     - 14.4
+     - 12.1
+     - 2.3
+     - 19.3
+     - missed at every crossing
+   * - standby_leakage (nA per bit)
+     - 3 or less
+     - 0.053
+     - 0.103
+     - 0.380
+     - 0.028
+     - 0.020
+     - 1.836
+     - met
+   * - standby_settled (%)
+     - 5 or less
+     - 21.7
+     - 17.9
+     - 1.2
+     - 32.4
+     - 38.6
+     - 0.29
+     - missed at ss_hot, ff_cold, fs_cold and ss_bcs
+   * - wake_wordline (mV)
+     - 100 or less
+     - 5.5
+     - 8.0
+     - 8.7
+     - 4.9
+     - 5.6
+     - 11.7
+     - met
+   * - wake_retention (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - read SNM, both wordlines high, nominal (mV)
+     - none for one sample
+     - 199.8
+     - 193.2
+     - 193.4
+     - 181.6
+     - 233.7
+     - 137.3
+     - not judged
+   * - write margin, nominal (mV)
+     - none for one sample
+     - 364.5
+     - 540.9
+     - 356.5
+     - 411.6
+     - 315.9
+     - 599.5
+     - not judged
+   * - sense-amplifier offset, nominal (mV)
+     - none for one sample
+     - -0.15
+     - 0.05
+     - 0.05
+     - 2.10
+     - -0.24
+     - 0.44
+     - not judged
+
+The whole macro read all 60 judged bits right at every crossing, and every
+timing row of the decoder, timer and precharge holds with room. The least
+margins are those of the fast transistors, as at the ff corner: 80.6 ps from
+wordline to precharge at ff_wcs and 174.2 ps from the new row to WLEN at
+ff_cold, against 80.6 and 182 ps at ff in the CI run. The nominal read SNM
+is lowest at ff_wcs, whose conditions are those of the ff corner that sets
+the goal read_snm_4sigma, and every other crossing gives over 180 mV. The
+least nominal write margin, 315.9 mV at ss_bcs, is again at a locked
+corner's conditions. Fast and cold transistors give the largest split when
+code 0 fires, 2.8 mV at ff_cold against 0.6 mV at ff, still well under its
+10 mV. The nominal amplifier offset is under 0.5 mV except at fs_cold
+(2.1 mV). Mismatch was not sampled, so the three goals built on
+sigma are not judged here.
+
+The macro holds a single kit passive, the rppd filter resistor of the bias,
+and its wire loads are plain capacitors, so the passive corners move only
+that filter. The passive crossings ss_bcs and ff_wcs repeat the figures of
+the ss and ff corners in CI closely, for example 245.7 against 245.8 ps of
+wordline to precharge gap at ss, and 1.836 against 1.84 nA per bit of
+leakage at ff.
+
+sense_step_least was missed at every crossing, by 2.3 ps at ss_bcs to 19.7 ps
+at ff_cold. As at the locked corners, code 1 fires within a few picoseconds
+of code 0 (66.0 and 68.4 ps after the dummy row gate at ss_bcs), while codes
+1 to 7 step by 31.0 to 36.8 ps at every crossing. The slow transistors give
+the shortest step hot and cold alike, which fits the cause that the pending
+row already gives, the unit trim load lagging behind its pmos switch near
+the SAE threshold. No new row is needed, and the pending row can cite the
+crossings.
+
+standby_settled was missed at ss_hot, ff_cold, fs_cold and ss_bcs, with the
+standby current still falling by 18 to 39% between the two averaging
+windows. The row is set at ff, because the bench preloads vddp and vssa at
+the levels that settle at ff, 85 C and 1.32 V (30 and 210 mV). Where the
+leakage is 0.02 to 0.10 nA per bit it carries vssa only slowly to its own
+level, which still stood at 224 to 354 mV at the end of the run. The leakage
+there is 30 to 150 times under its limit, so the drift does not bear on
+standby_leakage, and no row is proposed.
+
+The trim case of review finding R4 is run by ``scripts/crossings_trim.py``,
+the trim bench of the generated configuration, which calls the search and
+read of ``benches/trim.py``. It searches at tt and 25 C (at 1.08 V, as that
+bench does), keeps the first passing code plus one step, and reads at that
+code at tt and 1.2 V, at 25 C and, with the code forced by ``--at
+trim_code=2``, at -40 and 85 C. The trim_search bench runs the search alone
+at -40 and 85 C, to show whether the first pass moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - Wrong bits at codes 0, 1 in the search
+     - Code read
+     - Wrong bits in the read
+     - Read access (ns)
+     - Split at SAE, port A and port B (mV)
+     - split_balance
+   * - 25
+     - 4, 0
+     - 2
+     - 0
+     - 1.193
+     - 74.3, 99.5
+     - 0.747
+   * - -40
+     - 4, 0
+     - 2
+     - 0
+     - 1.175
+     - 89.6, 117.0
+     - 0.766
+   * - 85
+     - 4, 0
+     - 2
+     - 0
+     - 1.217
+     - 57.6, 83.3
+     - 0.692
+
+The code kept at 25 C reads right at both ends of the temperature range,
+and on this die with no mismatch the first pass stays at code 1 at -40 and
+85 C, so the guard step survives the temperature. Heat still takes 16.7 mV
+(22%) of port A's split at SAE, and cold adds 15.2 mV. This is the split
+that the goal split_over_offset_sigma, already pending, holds against six
+amplifier sigmas. At 85 C SAE
+came 4 to 6 ps later after the clock than at 25 C, while the discharging
+data line fell 20 mV below its precharge level 7 to 8 ps later (bit 0). The
+SAE path follows the decoder and the wordline, and no part of it copies the
+cell, so the rest of the loss is most likely the lower read current of the
+hot cell. The 25 C figures repeat those of the CI run of commit f1b6c2c,
+and split_balance stays missed at every temperature, as on the pending
+list.
+
+Not run at the crossings:
+
+- mismatch samples, since each crossing was run once with nominal devices,
+  so read_snm_4sigma, write_margin_4sigma and split_over_offset_sigma are
+  judged at the locked corners only;
+- the trim search and read at the six crossings, at 15 to 25 CPU minutes
+  each, which this run left out for time (read_access is 1.93 ns at most
+  at the locked corners, against 5 ns);
+- the sense_codes bench at 1.32 V, since its rows are set at the 1.08 V of
+  the production trim;
+- iref_ramp and power, whose rows are set at tt and which are not the
+  shortest bench of any block;
+- the extracted array, which is not drawn yet.

@@ -25,22 +25,21 @@ class Crossing:
     vdd: float
     temp: float
     passives: str = ""
-    about: str = ""
 
 
 # passives follow the transistors as in the locked corners, except where a crossing sets them against
 CROSSINGS = [
-    Crossing("ss_hot", "ss", 1.08, 85, "wcs", "ss transistors hot"),
-    Crossing("ff_cold", "ff", 1.32, -40, "bcs", "ff transistors cold"),
-    Crossing("sf_hot", "sf", 1.08, 85, "", "sf hot"),
-    Crossing("fs_cold", "fs", 1.08, -40, "", "fs cold"),
-    Crossing("ss_bcs", "ss", 1.08, -40, "bcs", "ss transistors, bcs passives"),
-    Crossing("ff_wcs", "ff", 1.32, 85, "wcs", "ff transistors, wcs passives"),
+    Crossing("ss_hot", "ss", 1.08, 85, "wcs"),
+    Crossing("ff_cold", "ff", 1.32, -40, "bcs"),
+    Crossing("sf_hot", "sf", 1.08, 85),
+    Crossing("fs_cold", "fs", 1.08, -40),
+    Crossing("ss_bcs", "ss", 1.08, -40, "bcs"),
+    Crossing("ff_wcs", "ff", 1.32, 85, "wcs"),
 ]
-TRIM_CORNER = Crossing("trim_tt", "tt", 1.20, 25, "", "trim searched at tt, 25 C")
+TRIM_CORNER = Crossing("trim_tt", "tt", 1.20, 25)
 READ_CORNERS = [
-    Crossing("tt_cold", "tt", 1.20, -40, "", "read at the code kept at 25 C"),
-    Crossing("tt_hot", "tt", 1.20, 85, "", "read at the code kept at 25 C"),
+    Crossing("tt_cold", "tt", 1.20, -40),
+    Crossing("tt_hot", "tt", 1.20, 85),
 ]
 
 # shortest bench of each block, longest first
