@@ -605,8 +605,8 @@ wordline to precharge gap at ss, and 1.836 against 1.84 nA per bit of
 leakage at ff.
 
 sense_step_least was missed at every crossing, by 2.3 ps at ss_bcs to 19.7 ps
-at ff_cold. As at the locked corners, code 1 fires within a few picoseconds
-of code 0 (66.0 and 68.4 ps after the dummy row gate at ss_bcs), while codes
+at ff_cold. As at the locked corners, the short step is the one from code 0
+to code 1 (66.0 and 68.4 ps after the dummy row gate at ss_bcs), while codes
 1 to 7 step by 31.0 to 36.8 ps at every crossing. The slow transistors give
 the shortest step hot and cold alike, which fits the cause that the pending
 row already gives, the unit trim load lagging behind its pmos switch near
