@@ -676,14 +676,24 @@ hot cell. The 25 C figures repeat those of the CI run of commit f1b6c2c,
 and split_balance stays missed at every temperature, as on the pending
 list.
 
+The trim bench of the generated configuration was also run in full at two
+of the crossings, by ``signoff sim build/crossings/crossings.toml trim
+--corner ss_hot`` and ``--corner sf_hot`` on commit ad3f3dc, outside the
+make target. Both searches failed code 0 (8 wrong bits at ss_hot, 4 at
+sf_hot), passed code 1 and kept code 2, and both reads at code 2 gave no
+wrong bit. read_access was 1.941 ns at ss_hot (1.926 ns at ss) and 1.496 ns
+at sf_hot, against 5 ns. At ss_hot the split at SAE was 0.6 mV on port A and
+-11.6 mV on port B, the same case as port B's -8.3 mV at ss, in which the
+split goes on growing while the amplifier decides. split_balance was
+missed at both (0.811 at sf_hot, and no meaningful ratio at ss_hot).
+
 Not run at the crossings:
 
 - mismatch samples, since each crossing was run once with nominal devices,
   so read_snm_4sigma, write_margin_4sigma and split_over_offset_sigma are
   judged at the locked corners only;
-- the trim search and read at the six crossings, at 15 to 25 CPU minutes
-  each, which this run left out for time (read_access is 1.93 ns at most
-  at the locked corners, against 5 ns);
+- the trim search and read at ff_cold, fs_cold, ss_bcs and ff_wcs, at 15
+  to 25 CPU minutes each, left out for time;
 - the sense_codes bench at 1.32 V, since its rows are set at the 1.08 V of
   the production trim;
 - iref_ramp and power, whose rows are set at tt and which are not the
