@@ -90,5 +90,11 @@ $(BUILD)/layout/twinport_array.gds: layout/twinport_array.py
 pictures: $(BUILD)/layout/twinport_array.gds layout/render.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/render.py -rd gds=$< -rd folder=doc
 
+# shortest bench of each block at the crossings of the ranges, and a trim taken at 25 C read at -40 and 85 C
+# outside CI, two simulations at a time; about 75 minutes, and the summary goes to build/crossings/runs
+.PHONY: crossings
+crossings: logic layout
+	$(PYTHON) scripts/crossings.py $(BUILD)/crossings
+
 clean:
 	rm -rf $(BUILD)
