@@ -34,7 +34,7 @@ from twinport.pattern import (BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, colum
 from twinport.read_timing import read_timing, stale_rows, wave  # noqa: E402
 from twinport.readback import SAMPLE_AFTER_NS, check_awake, flipped_cells, misses  # noqa: E402
 from twinport.trim import CODES, TrimFailure, keep_code  # noqa: E402
-from twinport.waveform import crossing, load_wrdata, value_at, worst_split  # noqa: E402
+from twinport.waveform import WaveformError, crossing, load_wrdata, value_at, worst_split  # noqa: E402
 
 TRIM_VDD = 1.08
 WORST_ROW, WORST_WORD = 15, 3
@@ -460,14 +460,22 @@ def run(folder, supply):
         print(f"the read at code {code} missed {pattern_errors} bits, so no timing was taken", file=sys.stderr)
         return 1
     access_s, splits = read_timing(waves, judged(pattern), supply)
-    split_v, balance = worst_split(splits)
     print("splits at SAE: " + ", ".join(f"{line} {value * 1e3:.1f} mV" for line, value in sorted(splits.items())),
           file=sys.stderr)
+    # the reads can be right with no line split the right way at SAE, when the amplifier
+    # resolves on what forms while it decides; the lowest split is then printed as it is,
+    # and the balance, a ratio to a highest that is not above 0, is not
+    try:
+        split_v, balance = worst_split(splits)
+    except WaveformError as error:
+        split_v, balance = min(splits.values()), None
+        print(f"no split_balance: {error}", file=sys.stderr)
 
     print(f"code = {code}")
     print(f"read_access_ns = {access_s * 1e9:.4f}")
     print(f"split_mv = {split_v * 1e3:.2f}")
-    print(f"split_balance = {balance:.4f}")
+    if balance is not None:
+        print(f"split_balance = {balance:.4f}")
     print(f"pattern_errors = {pattern_errors}")
 
     coupling(folder, code, coupling_delays(pattern, waves, supply), supply)

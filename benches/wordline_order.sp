@@ -94,7 +94,8 @@ xwrite3 d_q3 wren wd3 wdb3 vdd 0 twinport_wdriver
 
 * tails and reset devices of 4 sense amplifiers
 xsae_load_tail 0 sae 0 0 sg13_lv_nmos w=2u l=0.13u m=4
-xsae_load_reset vdd sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=16
+xsae_load_reset_out vdd sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=8
+xsae_load_reset_in vdd sae vdd vdd sg13_lv_pmos w=1u l=0.13u m=8
 
 * long wires of the port, estimates from the top netlist
 cpre_n pre_n 0 26f
@@ -110,57 +111,57 @@ cwsel1 wsel1 0 13f
 cwsel2 wsel2 0 13f
 cwsel3 wsel3 0 13f
 
-* wordline loads, 32 pass gates and 13 fF of estimated wire each
+* wordline loads, 32 pass gates and the 32 fF of wire extracted from the drawn array each
 * the gates are lumped by stored value, those beside a 0 between a precharged bitline and
 * ground and those beside a 1 between two nodes at vdd
 xwl0_zero vdd wl0 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl0_one vdd wl0 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl0 wl0 0 13f
+cwl0 wl0 0 32f
 xwl1_zero vdd wl1 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl1_one vdd wl1 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl1 wl1 0 13f
+cwl1 wl1 0 32f
 xwl2_zero vdd wl2 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl2_one vdd wl2 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl2 wl2 0 13f
+cwl2 wl2 0 32f
 xwl3_zero vdd wl3 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl3_one vdd wl3 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl3 wl3 0 13f
+cwl3 wl3 0 32f
 xwl4_zero vdd wl4 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl4_one vdd wl4 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl4 wl4 0 13f
+cwl4 wl4 0 32f
 xwl5_zero vdd wl5 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl5_one vdd wl5 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl5 wl5 0 13f
+cwl5 wl5 0 32f
 xwl6_zero vdd wl6 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl6_one vdd wl6 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl6 wl6 0 13f
+cwl6 wl6 0 32f
 xwl7_zero vdd wl7 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl7_one vdd wl7 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl7 wl7 0 13f
+cwl7 wl7 0 32f
 xwl8_zero vdd wl8 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl8_one vdd wl8 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl8 wl8 0 13f
+cwl8 wl8 0 32f
 xwl9_zero vdd wl9 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl9_one vdd wl9 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl9 wl9 0 13f
+cwl9 wl9 0 32f
 xwl10_zero vdd wl10 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl10_one vdd wl10 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl10 wl10 0 13f
+cwl10 wl10 0 32f
 xwl11_zero vdd wl11 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl11_one vdd wl11 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl11 wl11 0 13f
+cwl11 wl11 0 32f
 xwl12_zero vdd wl12 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl12_one vdd wl12 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl12 wl12 0 13f
+cwl12 wl12 0 32f
 xwl13_zero vdd wl13 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl13_one vdd wl13 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl13 wl13 0 13f
+cwl13 wl13 0 32f
 xwl14_zero vdd wl14 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl14_one vdd wl14 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl14 wl14 0 13f
+cwl14 wl14 0 32f
 xwl15_zero vdd wl15 0 0 sg13_lv_nmos w=0.15u l=0.13u m=16
 xwl15_one vdd wl15 vdd 0 sg13_lv_nmos w=0.15u l=0.13u m=16
-cwl15 wl15 0 13f
+cwl15 wl15 0 32f
 
 .csparam supply = {vdd}
 

@@ -81,17 +81,62 @@ the leakage bench, the one with no reference current, uses 1 pF.
 Sense-amplifier offset over its budget
 --------------------------------------
 
-The offset sigma of the StrongARM behind its mux is 13.6 mV at ss and up to
+The offset sigma of the StrongARM behind its mux was 13.6 mV at ss and up to
 22.6 mV at ff (40 samples a corner), against the 8 mV of the plan. Turning
 mismatch on for one group at a time at tt (20 samples) gave 14.9 mV from the
 cross-coupled NMOS pair (1/0.2 um), 6.5 mV from the input pair and about 2 mV
 from each of the mux, output latch and reset devices. With its inputs near
 VDD the input pair is overdriven and gives less than unity gain ahead of the
-latch, so the latch's own mismatch dominates. Wider latch devices (2/0.4 um)
-with a doubled input pair brought ff to 13.8 mV but slowed the latch from 110
-to 134 ps at ss. The amplifier is left as it is for now, and the split at
-sense enable must reach 82 mV (ss) to 136 mV (ff) for six sigma. This is open
-in the pending list under the goal split_over_offset_sigma.
+latch, so the latch's own mismatch dominates.
+
+Sizes tried with the sa_offset bench at tt, 40 samples (``signoff sim
+signoff/scratch_sa_*.toml sa_offset --samples 40`` on 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pair (um)
+     - Latch, both types (um)
+     - Sigma at tt (mV)
+     - Note
+   * - 2.4/0.25
+     - 1/0.2
+     - 18.2
+     - the first cut
+   * - 2.4/0.25
+     - 2/0.3
+     - 13.3
+     -
+   * - 4/0.3
+     - 2/0.3
+     - 11.1
+     -
+   * - 4/0.3
+     - 4/0.4
+     -
+     - one sample's latch did not resolve within 1.5 ns near its trip point
+   * - 2.4/0.25
+     - 3/0.4
+     -
+     - the same
+   * - 4/0.3
+     - 3/0.3
+     - 9.6
+     - two samples unresolved at ss
+   * - 4/0.3
+     - 3/0.2
+     - 10.3
+     -
+   * - 6/0.2
+     - 3/0.2
+     - 8.2
+     - kept: 6.1 (ss), 7.1 (sf), 8.1 (fs), 11.1 (ff)
+
+A longer latch gate slows regeneration as the square of its length, and at
+ss a sample whose split sat within 0.3 mV of its trip point then stayed
+unresolved to the end of the run. The kept amplifier has a wide, short input
+pair, whose gain ahead of the latch divides the latch's share, and a latch
+three times wider at the same length.
 
 Offset bench
 ------------
@@ -359,7 +404,8 @@ Port A's split at SAE is lower than port B's at every corner (74.3 against
 same port: in the first whole-macro trim run at tt, 63 mV there against 91 to
 106 mV in the other three judged reads, at SAE times within 24 ps of each
 other. Holding precharge on until SAE has fallen (try 4) did not change it,
-so the amplifiers' reset is not the cause; what is, is still open.
+so the amplifiers' reset is not the cause. The cause was found later, and is
+in the section on the split balance below.
 
 The rows of the redesign in the CI run of commit f1b6c2c: wordline_precharge_gap
 met at every corner (80.6 ps at ff to 245.8 ps at ss), iref_sae_once met (one SAE a read while IREF ramps), function
@@ -368,6 +414,168 @@ corner, sense_step_least missed (0.3 ps at ss, 12.7 ps at tt, 20.0 ps at ff).
 Since the access now also waits for the arm pulse, WLEN follows the new row
 by 182 ps (ff) to 424 ps (ss) in the wordline_order bench, with the old row
 under 0.6 mV, and read_access grew to 1.93 ns at ss.
+
+Split balance and the history of a read
+---------------------------------------
+
+The trim bench's read at the kept code judges two reads on each port. At tt
+in the CI run of f1b6c2c port A split 74.3 mV at SAE and port B 99.5 mV. The
+read transient was repeated with more nets saved (a copy of the trim bench's
+read, run through ``signoff sim`` at tt, schematic, 2026-12-23), and the split
+of every read was printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read
+     - Cycle before, same port
+     - Other port
+     - SAE after CLK (ps)
+     - Wordline to SAE (ps)
+     - Split (mV)
+   * - A, 60 ns
+     - read of the other value
+     - writes the same row
+     - 870
+     - 61
+     - 74.3
+   * - B, 80 ns
+     - write
+     - writes the same row
+     - 852
+     -
+     - 104.1
+   * - B, 100 ns
+     - write
+     - writes the same column, other row
+     - 849
+     -
+     - 99.5
+   * - A, 110 ns
+     - write
+     - writes the same row
+     - 849
+     - 77
+     - 115.1
+
+The four bits of one read split alike, so the array paths were not the
+cause. Three things moved the read at 60 ns:
+
+- The ramp of the delay line started lower. After a read the ramp is at
+  0 V and the arm pulse recharges it in about 200 ps; after a write it has
+  stayed high and each arm pulse's falling edge pumps it above VDDP. It
+  started 40 mV lower after a read, and SAE came 9 ps earlier after the
+  start of the access.
+- VDDP sagged 60 to 80 mV behind the 100 um header for the first nanosecond
+  of every access, more after a read, when eight amplifiers reset and both
+  ramps recharge. The wordline came 7 ps later after its start.
+- The other port's wordline on the same row rose 9 ps before port A's at
+  60 ns and 30 ps after it at 110 ns, and while both are high the cell
+  feeds both ports.
+
+Attempts, each a change and its run of the same read at tt (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Splits, A 60 / B 80 / B 100 / A 110 (mV)
+     - Lowest over highest
+   * - none
+     - 74.3 / 104.1 / 99.5 / 115.1
+     - 0.65
+   * - VDDP decoupling four times larger (32 of 10/5 um)
+     - 94.9 / 127.2 / 123.1 / 136.7
+     - 0.69
+   * - header four times wider
+     - 100.9 / 133.5 / 130.3 / 142.1
+     - 0.71
+   * - ramp set through a gate whenever idle
+     - 292.1 / 305.7 / 324.0 / 313.5
+     - 0.90, but SAE 100 ps later, so the trim range moved
+   * - idle hold of 6 um, header four times wider, new amplifier
+     - 147.8 / 159.6 / 163.4 / 170.6
+     - 0.87, SAE 45 ps later
+   * - the same with the header twice as wide
+     - 132.7 / 148.6 / 151.5 / 159.6
+     - 0.83
+
+The header four times wider raised standby to 2.70 nA per bit at ff, too
+close to 3 nA once extracted, so the header is twice as wide (200 um a
+device). The idle hold (two series PMOS from VDDP to the ramp, gated by SAE
+and wl_on) keeps the ramp at VDDP from the fall of SAE to the next access,
+so its start no longer depends on the cycle before. Its drain loads the ramp,
+so the hold was cut to 3 um and the base load halved, which brought code 0
+back to 0.9 mV of split at tt (sense_codes slice, extracted loads, 2026-12-23).
+What is left is the other port's wordline timing, which follows that port's
+own history, and the VDDP sag that remains. Both act on a read of one port
+alone, not on the array's paths, whose four read currents match within 0.7%
+on the extracted array (array bench). split_balance stays in the pending
+list with these attempts.
+
+Trim search without a read after a read
+---------------------------------------
+
+With the new amplifier, the extracted loads and the idle hold, the trim
+search first passed at code 0 at ss and tt, and the read at the kept code 1
+then missed 4 bits at both (``signoff sim`` of the trim bench, 2026-12-23).
+At ss the split at SAE was near 0 mV in every read at code 1: SAE fired
+before the wordline rose, and the amplifier resolved on the split that grew
+during its decision. The search group read every value after a write, so it
+never met the read after a read of the other value, which starts the
+amplifier from a 1.4 mV split the wrong way. The first two cycles of each
+search group now read both words of the column in turn on both ports, so each
+port reads one value straight after the other, and the first pass moves to a
+code at which the read after a read is right. The search transient also runs
+at a 0.5 ns maximum step, which the trim bench's own comparison of steps
+allows, to pay for the codes that it now steps through.
+
+Layout of the array
+-------------------
+
+The array is drawn by ``layout/twinport_array.py`` from the kit's SG13_dev
+PCells in a 5.4 by 2.5 um cell. Each half holds one inverter with its two
+pass gates and pull-down halves on one diffusion, and the right half is the
+left turned by 180 degrees, so the four read paths are copies of one. Every
+bitline has a ground or supply line 0.25 um away on each side on Metal2, and
+wordlines run on Metal3. Extraction gives 18 fF of wire per bitline and 32 fF
+per wordline, against the 8 and 13 fF estimated, and 0.024 fF between a port
+A bitline and its port B neighbour, against 0.4 fF estimated. In the first
+cut the q metal crossed under the inner bitlines only, so their capacitance
+was 1.2 fF higher and the balance was 0.945. q now also runs under the outer
+bitlines, which gives 0.981. The wordlines first sat 0.32 um from the
+mirrored row's wordline of the same port, which gave 16.9 fF between them.
+They were moved to 0.7 um from the cell's centre line, which leaves 9.2 fF.
+With the extracted array the leakage bench stopped on a too-small time step
+at the reference pin during the wake at ff with a 10 ns maximum step. It
+runs through at 2 ns. The sense_codes slice now carries the extracted 18 and
+32 fF in place of the estimates.
+
+Port B writing beside a port A read
+-----------------------------------
+
+The ports have their own clocks, and each column's port A and port B
+bitlines run side by side. When port B writes the inverse of the word that
+port A reads into another row of the same column, its write driver pulls
+down the line beside the one that port A's read must keep high. The trim
+bench takes this case in a third transient at the kept code and the
+corner's VDD. Port A reads word 3 of rows 15 and 0, which hold opposite
+words, in turn. In each cycle port B writes the inverse into word 3 of
+another row, which held port A's word, so every write flips its cells. The
+cells are checked 9 ns after each write. Port B's write driver pulls at go,
+before port A's wordline rises, so port B's edge is delayed to place its
+bitline fall rather than its clock. The fall lands at five points a quarter
+of port A's sensing window apart, from the precharge release to SAE, with
+the window taken from the read transient.
+
+The first runs, on the schematic with estimated loads and seven points (a
+quarter window before the release and after SAE as well), read every bit
+right at tt, ss, ff and sf (``signoff sim`` of the trim bench, 2026-12-23,
+design of commit f1b6c2c). The coupling took 15 to 20 mV off the split at
+SAE, most when the fall landed mid-window. At ss the split at SAE fell to
+-12.8 mV, and the amplifier still resolved every read, because the split
+grew to 70 mV within 100 ps after SAE. The transient took 12 to 16 CPU
+minutes with seven points. The row coupling_errors holds it at every corner.
 
 Crossings
 ---------

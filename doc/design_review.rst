@@ -47,8 +47,9 @@ of the pending list, named in the last column.
      - costs margin
      - The delay line starts at the far end of a dummy wordline driven by a
        copy of the decoder's last stage.
-     - low_supply_pattern row of the trim bench; the run that trims at 25 C
-       and reads at -40 and 85 C is pending
+     - low_supply_pattern row of the trim bench; ``make crossings`` trims at
+       25 C and reads at -40 and 85 C with that code (design notes,
+       Crossings)
    * - R5
      - A trim clamped at code 7 keeps no guard step, and a die that never
        passes has no defined outcome.
@@ -116,12 +117,14 @@ of the pending list, named in the last column.
        another row couple rail-to-rail swing into the read bitlines, and no
        bench tried it at the trimmed code.
      - costs margin
-     - The array carries 0.4 fF of coupling between the two ports' bitlines,
-       what is left with a VSS shield in the intended cell. The function and
-       trim patterns write opposite data in the read column of another row
-       on the other port.
-     - function bench, trim bench; the sweep of the other port's clock
-       across the sensing window is pending
+     - Every bitline of the drawn cell has a ground or supply line on each
+       side, and the extraction leaves 0.024 fF between a port A bitline and
+       its port B neighbour. The function and trim patterns write opposite
+       data in the read column of another row on the other port, and the
+       trim bench's coupling transient moves port B's bitline fall across
+       port A's sensing window in five steps at the kept code.
+     - trim bench, coupling transient (coupling_errors) at every corner on
+       the extracted array; function bench
    * - C3
      - At wake a wordline could rise onto discharged bitlines while VDDP
        ramps, and a timer without reset could start with WLEN high.

@@ -194,7 +194,8 @@ def sense_codes_deck():
         lines += [f"xrsel_load{word} vdd rsel_n{word} vdd vdd sg13_lv_pmos w=0.8u l=0.13u m=6",
                   f"xwsel_load{word} vdd wsel{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m=6"]
     lines += ["xsae_load_tail 0 sae 0 0 sg13_lv_nmos w=2u l=0.13u m=3",
-              "xsae_load_reset vdd sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u m=12"]
+              "xsae_load_reset_out vdd sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=6",
+              "xsae_load_reset_in vdd sae vdd vdd sg13_lv_pmos w=1u l=0.13u m=6"]
     for row in range(ROWS):
         lines += [f"xwl{row}_load vdd wl{row} 0 0 sg13_lv_nmos w=0.15u l=0.13u m={2 * SLICE_OTHER_COLUMNS}",
                   f"cwl{row} wl{row} 0 32f"]

@@ -43,7 +43,7 @@ xkeep ramp done vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * base load; without it code 0 fired a few ps after start, on the fixed path, and the
 * idle hold's drain now takes part of its place
-xbase vss ramp vss vss sg13_lv_nmos w=0.8u l=0.5u
+xbase vss ramp vss vss sg13_lv_nmos w=0.4u l=0.5u
 
 * trim load, binary weighted, about 7 fF of gate and 2 fF of switch a code: 30 to 40 ps
 * a code at 160 uA; each load has its own set device, since its pmos switch conducts well

@@ -18,10 +18,12 @@ xlat_pl outl outr vddp vddp sg13_lv_pmos w=3u l=0.2u
 xlat_pr outr outl vddp vddp sg13_lv_pmos w=3u l=0.2u
 
 * reset, outputs and both internal nodes high while sae is low
-xrst_outl outl sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
-xrst_outr outr sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
-xrst_inl inl sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
-xrst_inr inr sae vddp vddp sg13_lv_pmos w=0.5u l=0.13u
+* sized with the latch: at 0.5 um a read straight after a read of the other value
+* started from the last decision and kept it, at codes up to 2 at ff
+xrst_outl outl sae vddp vddp sg13_lv_pmos w=1.5u l=0.13u
+xrst_outr outr sae vddp vddp sg13_lv_pmos w=1.5u l=0.13u
+xrst_inl inl sae vddp vddp sg13_lv_pmos w=1u l=0.13u
+xrst_inr inr sae vddp vddp sg13_lv_pmos w=1u l=0.13u
 
 * nand latch, holds through reset, set has q high
 * each strongarm output drives the lower gate of its nand, so the two loads match
