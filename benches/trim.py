@@ -52,9 +52,10 @@ SEARCH_MAX_STEP = "0.5n"
 
 MARK = "trim-segment-done"
 
-# port B's bitline fall is placed from port A's precharge release to its SAE, in quarters
-# of that window
-COUPLING_STEPS = range(5)
+# port B's bitline fall is placed from one step before port A's precharge release to one
+# step after its SAE, in quarters of that window, so five of the seven land inside it; with
+# the five inside alone, the falls at ss came early enough to miss the late half
+COUPLING_STEPS = range(-1, 6)
 
 
 def content(value):
@@ -430,12 +431,18 @@ def coupling(folder, code, delays, supply):
     for row, index in wrong_cells:
         print(f"coupling: port B's write left cell r{row}c{index} off its rail", file=sys.stderr)
 
-    # a sweep that missed part of the window has not tested the case
-    for row in {access.row for _, access in coupled}:
-        if {(row, False), (row, True)} - halves:
-            raise RuntimeError(f"port B's bitline fall did not land in both halves of port A's window "
-                               f"on the reads of row {row}")
-    print(f"coupling_errors = {len(wrong_reads) + len(wrong_cells)}")
+    # a sweep that missed part of the window has not tested the case, so it can show
+    # wrong bits but cannot show that there are none
+    errors = len(wrong_reads) + len(wrong_cells)
+    missed = [row for row in sorted({access.row for _, access in coupled})
+              if {(row, False), (row, True)} - halves]
+    for row in missed:
+        print(f"port B's bitline fall did not land in both halves of port A's window on the reads of row {row}",
+              file=sys.stderr)
+    if missed and not errors:
+        print("coupling not judged: no wrong bit in a sweep that missed part of the window", file=sys.stderr)
+        return
+    print(f"coupling_errors = {errors}")
     print(f"coupling_split_mv = {least * 1e3:.2f}")
 
 

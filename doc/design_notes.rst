@@ -519,16 +519,33 @@ Trim search without a read after a read
 With the new amplifier, the extracted loads and the idle hold, the trim
 search first passed at code 0 at ss and tt, and the read at the kept code 1
 then missed 4 bits at both (``signoff sim`` of the trim bench, 2026-12-23).
-At ss the split at SAE was near 0 mV in every read at code 1: SAE fired
-before the wordline rose, and the amplifier resolved on the split that grew
-during its decision. The search group read every value after a write, so it
-never met the read after a read of the other value, which starts the
-amplifier from a 1.4 mV split the wrong way. The first two cycles of each
-search group now read both words of the column in turn on both ports, so each
-port reads one value straight after the other, and the first pass moves to a
-code at which the read after a read is right. The search transient also runs
-at a 0.5 ns maximum step, which the trim bench's own comparison of steps
-allows, to pay for the codes that it now steps through.
+The search group read every value after a write, so it never met a read
+straight after a read of the other value. The first two cycles of each
+search group now read both words of the column in turn on both ports, so
+each port reads one value straight after the other. The search transient
+also runs at a 0.5 ns maximum step, which the trim bench's own comparison of
+steps allows, to pay for the codes that it may now step through.
+
+The stricter search then failed codes 0 to 2 at ff with 8 wrong bits each,
+and every wrong read had kept the word of the read before. The amplifier's
+reset devices were still the 0.5 um ones of the first cut, sized for a
+latch of 1 um, and within the 500 ps between the fall of SAE and the next
+SAE they left the larger latch short of its reset, so it fell back to the
+last decision. The reset devices are now 1.5 um on the outputs and 1 um on
+the internal nodes, and the SAE lumps of the slice and wordline_order
+benches follow. The extra SAE load made code 0 fire later, with 19.4 mV of
+split at ff in the sense_codes slice, so the SAE inverter went back to 6 and
+2 um and the base load to 0.4 um, which gives 8.5 mV at ff and 0.6 mV at tt.
+
+With that, the search first passes at code 0 at ss and ff, and the read at
+the kept code 1 is right at both. At ss the split at SAE is then -0.5 to
+-0.1 mV on all four lines: SAE fires before the wordline has moved the
+bitlines, and the amplifier resolves on the split that forms while it
+decides. The trim bench prints that lowest split as it is and leaves out the
+balance, which has no meaning when no line splits the right way. Code 0 no
+longer fails at ss, so the trim keeps one step on a die with no offset, and
+at ss that step lies before the bitlines move. This is open under the goal
+split_over_offset_sigma.
 
 Layout of the array
 -------------------
@@ -564,9 +581,14 @@ words, in turn. In each cycle port B writes the inverse into word 3 of
 another row, which held port A's word, so every write flips its cells. The
 cells are checked 9 ns after each write. Port B's write driver pulls at go,
 before port A's wordline rises, so port B's edge is delayed to place its
-bitline fall rather than its clock. The fall lands at five points a quarter
-of port A's sensing window apart, from the precharge release to SAE, with
-the window taken from the read transient.
+bitline fall rather than its clock. The fall lands at seven points a quarter
+of port A's sensing window apart, from a quarter before the precharge
+release to a quarter after SAE, with the window taken from the read
+transient. A sweep that misses either half of the window can show wrong
+bits but not their absence, so it then prints no figure and the row fails.
+A five-point sweep inside the window alone was tried in the CI run of commit
+14a2531: at ss the falls came up to 100 ps earlier than the read transient
+placed them and missed the late half.
 
 The first runs, on the schematic with estimated loads and seven points (a
 quarter window before the release and after SAE as well), read every bit

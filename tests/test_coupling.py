@@ -64,7 +64,7 @@ def test_delays_place_port_b_fall_across_the_window():
     pattern = read_beside_write(0xA)
     waves = window_waves(0.6, 1.0, 0.0, [0.8] * 4, 0xA)
     delays = trim.coupling_delays(pattern, waves, SUPPLY)
-    assert delays == pytest.approx([-0.2, -0.1, 0.0, 0.1, 0.2], abs=2e-3)
+    assert delays == pytest.approx([-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3], abs=2e-3)
 
 
 def test_window_that_closes_before_it_opens_fails():
