@@ -485,6 +485,10 @@ def run(folder, supply):
         print(f"split_balance = {balance:.4f}")
     print(f"pattern_errors = {pattern_errors}")
 
+    # the coupling row is held within the supply range, so the read below it runs alone
+    if supply < TRIM_VDD:
+        print(f"coupling: not run at {supply:g} V, below the {TRIM_VDD:g} V of the supply range", file=sys.stderr)
+        return 0
     coupling(folder, code, coupling_delays(pattern, waves, supply), supply)
     return 0
 

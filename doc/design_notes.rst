@@ -547,6 +547,30 @@ longer fails at ss, so the trim keeps one step on a die with no offset, and
 at ss that step lies before the bitlines move. This is open under the goal
 split_over_offset_sigma.
 
+Split over offset sigma
+-----------------------
+
+The goal divides the lowest split at SAE after trim by the amplifier's
+offset sigma at each corner. The trim keeps the first passing code plus one
+step, and the trim bench's die has no offset, so the kept split is what one
+step adds after the first code that reads right. Attempts so far:
+
+1. The amplifier was resized (section Sense-amplifier offset over its
+   budget), which brought the sigma from 13.6 to 22.6 mV down to 6.1 to
+   11.1 mV.
+2. The search was made to read each value straight after the other
+   (section Trim search without a read after a read), so that the first
+   pass falls at a code where the weakest read is right.
+
+Neither raised the kept split. The larger amplifier integrates the split
+longer before its latch decides, so a die with no offset now reads right
+at code 0 at every corner, with SAE ahead of the bitlines at ss, sf and fs,
+and the trim keeps code 1. The split at SAE at code 1 is then near 0 mV at
+ss, sf and fs, and the goal is below 0. A faster decision (a stronger tail,
+or a smaller latch at the cost of offset) would move the first pass of such
+a die to a code at which the bitlines have split, and is the next attempt;
+it has not been run.
+
 Layout of the array
 -------------------
 
