@@ -108,9 +108,10 @@ def leakage_deck():
     wordlines = [f"v(xmacro.wl_{port}{row})" for port in "ab" for row in range(ROWS)]
     saved = " ".join(["v(vdd)", "v(xmacro.rst_n_int)", "v(xmacro.clamp)"] + wordlines + [f"v({c})" for c in cells])
     # at 1e-3 the run stopped on a too-small time step at the reference pin as the macro woke at ss
-    # with the extracted array it stopped there at ff with a 10 ns maximum step, and runs through at 2 ns
+    # with the extracted array it stopped there at ff with a 10 ns maximum step, and at 2 ns once the
+    # header was doubled (CI run of commit f81a168); it runs through at 1 ns
     lines += ["", ".option klu method=gear reltol=1e-4",
-              f".tran 1n {pattern.stop_ns:.1f}n 0 2n uic", ".control", "set num_threads=1",
+              f".tran 1n {pattern.stop_ns:.1f}n 0 1n uic", ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames",
               f"save i(vdd) v(xmacro.vddp) v(xmacro.vssa) {saved}", "run",
               f"wrdata leakage.data {saved}",
