@@ -33,39 +33,53 @@ kit's standard cells by Yosys and simulated as their transistors.
 
 ## Results
 
-Every figure below is from a transistor-level simulation of the schematic,
-with estimated wire loads. The array is not drawn yet, so no figure is from
-an extracted array, and the rows that the specification takes on the
-extracted array stay open. The model and the port logic's bench and flow are
-not built yet. Every figure is from the CI run of `make check` on a clean
-clone of commit f1b6c2c (2026-12-22), which ended SIGNOFF OPEN with only the
-items of `signoff/pending` failing. It took 30.0 minutes on 8 cores.
+The array is drawn (`layout/twinport_array.py`) and every bench of
+`signoff/twinport.toml` simulates its extraction in place of the schematic
+array; the other blocks are schematics with estimated wire loads. The model
+and the port logic's bench and flow are not built yet. Every figure is from
+the CI run of `make check` on a clean clone of commit f81a168 (2026-12-23),
+unless stated. It took 51.3 minutes on 8 cores, over the 45 minutes aimed
+at, and ended SIGNOFF PASS for `signoff/twinport_array.toml` and SIGNOFF
+FAIL for `signoff/twinport.toml`: every failing item was on
+`signoff/pending` except the leakage bench at ff, which stopped on a
+too-small time step at the reference pin during the wake, so its four rows
+at ff had no value and the footer fault could not be judged. Commit 336b1c1
+runs that bench at a 1 ns maximum step, which a `signoff sim` run at ff
+passed; the whole CI has not been run again on it.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| function_typical | 0 wrong bits | 0 of 60 | tt | schematic |
-| function_corners | 0 wrong bits | 0 of 60 at every corner | all five | schematic |
-| read_access, after trim | 5 ns or less | 1.93 ns (ss), 0.86 ns (ff) | all five | schematic |
-| split_balance | 0.95 or more | 0.747, missed | tt | schematic |
-| split_over_offset_sigma | 6 or more | -0.61, missed | all five, 40 samples | schematic |
-| read_snm_4sigma, both wordlines high | 30 mV or more | 83.4 mV (ff) | all five, 100 samples | schematic |
-| write_margin_4sigma, other wordline high | 100 mV or more | 201.7 mV (sf) | all five, 100 samples | schematic |
-| standby_leakage | 3 nA per bit or less | 1.84 nA per bit | ff, 85 C, 1.32 V | schematic |
-| power, both ports at 100 MHz | 0.6 mW or less | 0.367 mW | tt | schematic |
-| low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | not measured: no bitline split the right way at SAE | tt | schematic |
+| function_typical | 0 wrong bits | 0 of 60 | tt | extracted array |
+| function_corners | 0 wrong bits | 0 of 60 at every corner | all five | extracted array |
+| read_access, after trim | 5 ns or less | 2.09 ns (ss), 0.91 ns (ff) | all five | extracted array |
+| split_balance | 0.95 or more | 0.603, missed | tt | extracted array |
+| split_over_offset_sigma | 6 or more | -0.09, missed | all five, 40 samples | extracted array |
+| read_snm_4sigma, both wordlines high | 30 mV or more | 83.4 mV | all five, 100 samples | schematic |
+| write_margin_4sigma, other wordline high | 100 mV or more | 201.7 mV | all five, 100 samples | schematic |
+| standby_leakage | 3 nA per bit or less | not measured at ff: the leakage run stopped on a too-small time step in the wake; 2.20 nA per bit in a `signoff sim` run at a 1 ns step, 2026-12-23 | ff, 85 C, 1.32 V | extracted array |
+| power, both ports at 100 MHz | 0.6 mW or less | 0.444 mW | tt | extracted array |
+| low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | 0, met | tt | extracted array |
 | model_agreement, logic and flow rows | | not built | | |
 
-The sense timing trims: the trim bench finds wrong bits at code 0 on the
-worst row and column at tt, ss, sf and fs and keeps code 2 at tt (3 at ss),
-but code 0 already passes at ff, where code 1 is kept. Each code from 1 to 7
-adds 31 to 36 ps at every corner; the step from code 0 to code 1 is short
-(pending). Because a die with no amplifier offset passes as soon as the
-split is near zero, the kept split is one step's worth, and
-split_over_offset_sigma is missed until the amplifier offset (sigma 13.6 to
-22.6 mV, against the 8 mV planned) comes down; split_balance is missed
-because port A splits less than port B in one read, for a reason not yet
-found. The design notes give the split against code and the trim results
-at each corner.
+The trim no longer trims a die without amplifier offset: at every corner
+the trim bench's search reads right at code 0 and keeps code 1, because the
+larger amplifier resolves the split that forms while it decides. At ss, sf
+and fs SAE at code 1 comes before the bitlines have split (-0.49 to
+-0.24 mV at SAE), and the reads are still right. The amplifier's offset
+sigma is now 6.1 to 11.1 mV (from 13.6 to 22.6 mV), but the goal
+split_over_offset_sigma stays below 0. split_balance is missed because the
+judged reads of the two ports come after different cycles, which moves the
+wordline against SAE, and not because of the array, whose four read paths
+match within 0.7%. The design notes give the causes and the attempts.
+
+The drawn array (`signoff/twinport_array.toml`, extracted):
+
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| bitline_cap, highest of the four bitlines of the far cell | 30 fF or less | 20.4 fF | tt, ss, ff |
+| bitline_cap_balance | 0.95 or more | 0.980 | tt, ss, ff |
+| read_current_balance, both wordlines high | 0.95 or more | 0.993 | tt, ss, ff |
+| DRC (kit deck), LVS, extraction | clean, matched | clean, matched, 3,809 um2 | |
 
 The project adds rows of its own:
 
@@ -74,30 +88,33 @@ The project adds rows of its own:
 | function_bits_checked | 48 or more | 60 | tt |
 | iref_ramp, reads while IREF ramps from 0 to 10 uA | 0 wrong bits | 0 of 80 | tt |
 | iref_sae_once, SAE once a read and never on a write | 0 cycles | 0 | tt |
-| wordline_precharge_gap, wordline shut to precharge on | 0 ps or more | 80.6 ps (ff) | all five |
-| sense_code0_early, split when code 0 fires, 1.08 V | 10 mV or less | 0.6 mV (ff) | all five |
+| coupling_errors, port B writing beside port A's read | 0 wrong bits | 0 at tt and ff, 26 at ss, missed | all five |
+| wordline_precharge_gap, wordline shut to precharge on | 0 ps or more | 40.9 ps (ff) | all five |
+| sense_code0_early, split when code 0 fires, 1.08 V | 10 mV or less | 0 mV (-0.2 to 0.0) | all five |
 | sense_step_most, longest step between codes, 1.08 V | 40 ps or less | 36.0 ps | all five |
-| sense_step_least, shortest step between codes, 1.08 V | 20 ps or more | 0.3 ps (ss), missed | all five |
+| sense_step_least, shortest step between codes, 1.08 V | 20 ps or more | -0.2 ps (ss), missed | all five |
 | power_reads, reads during the power run | 0 wrong bits | 0 of 40 | tt |
-| standby_settled, drift of the standby current | 5% or less | 0.29% | ff |
-| wake_wordline, highest wordline during wake | 100 mV or less | 11.7 mV (ff) | all five |
-| wake_retention, cells off their rail after wake | 0 | 0 | all five |
-| wordline_order_lead, WLEN after the new row | 0 ps or more | 182 ps (ff) | all five |
-| wordline_order_glitch, old wordline during the next access | 100 mV or less | 0.5 mV | all five |
+| standby_settled, drift of the standby current | 5% or less | not measured in the CI run (see standby_leakage); 3.3% in the same `signoff sim` run | ff |
+| wake_wordline, highest wordline during wake | 100 mV or less | not measured at ff in the CI run; 13.0 mV at ff in the same `signoff sim` run | all five |
+| wake_retention, cells off their rail after wake | 0 | 0 at tt, ss, sf and fs; at ff as for wake_wordline, 0 | all five |
+| wordline_order_lead, WLEN after the new row | 0 ps or more | 199 ps (ff) | all five |
+| wordline_order_glitch, old wordline during the next access | 100 mV or less | 0.39 mV | all five |
 
 The open items are in `signoff/pending`, and every CI run prints them.
 
-CPU time of one run of each bench, from `signoff sim` runs of 2026-12-22 at tt unless stated. The whole CI run took 30.0 minutes on 8 cores:
+CPU time of one run of each bench in the CI run of commit f81a168, with eight
+runs sharing the machine. The whole CI run took 51.3 minutes on 8 cores:
 
 | Bench | CPU minutes |
 |---|---|
-| function | 12.1 (13.1 at ss) |
-| trim, search and read | 14.4 (20.0 at ss), from the CI run above |
+| trim, search, read and coupling | 4.2 to 6.5, 7.2 to 9.0 and 16.3 to 18.3 |
+| function | 12.8 (13.0 at ss), `signoff sim` runs of 2026-12-23 |
 | sense_codes | 2.6 to 3.8, hand runs of the same slice |
-| iref_ramp | 8.6 |
-| power | 5.1 |
-| leakage | 1.3 to 1.6 |
+| iref_ramp | 8.1, `signoff sim` run of 2026-12-23 |
+| power | 4.9, `signoff sim` run of 2026-12-23 |
+| leakage | 3.4 to 3.6, `signoff sim` runs of 2026-12-23 |
 | wordline_order | 0.7 to 0.8 |
+| array_paths | about 1 a corner |
 | sa_offset, snm, write_margin | 0.05, 0.01 and 0.02 a sample |
 
 ## Running it
