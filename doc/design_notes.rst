@@ -589,7 +589,11 @@ mirrored row's wordline of the same port, which gave 16.9 fF between them.
 They were moved to 0.7 um from the cell's centre line, which leaves 9.2 fF.
 With the extracted array the leakage bench stopped on a too-small time step
 at the reference pin during the wake at ff with a 10 ns maximum step. It
-runs through at 2 ns. The sense_codes slice now carries the extracted 18 and
+ran through at 2 ns, until the header was doubled: in the CI run of commit
+f81a168 the wake at ff stopped there again, 8 ns after the end of standby,
+and the leakage rows at ff had no value. At a 1 ns step it runs through
+(``signoff sim`` at ff, 2026-12-23: 2.20 nA per bit, drift 3.3%, wake
+wordline 13.0 mV, no cell flipped). The sense_codes slice now carries the extracted 18 and
 32 fF in place of the estimates.
 
 Port B writing beside a port A read
