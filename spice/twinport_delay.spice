@@ -1,4 +1,4 @@
-* sense delay: current-starved ramp trimmed by switched load, latched, one inverter to SAE
+* sense delay: current-starved ramp trimmed by switched mim load, latched, one inverter to SAE
 .subckt twinport_delay wl_on we_q clk_n arm trim2 trim1 trim0 vbn sae done vddp vss
 
 * start: the read qualifier and a copy of the predecoder stage, fed from the input of
@@ -45,26 +45,25 @@ xkeep ramp done vss vss sg13_lv_nmos w=0.3u l=0.13u
 * idle hold's drain now takes part of its place
 xbase vss ramp vss vss sg13_lv_nmos w=0.4u l=0.5u
 
-* trim load, binary weighted, about 7 fF of gate and 2 fF of switch a code: 30 to 40 ps
-* a code at 160 uA; each load has its own set device, since its pmos switch conducts well
-* only while the load is the higher side; at ss the unit load still lags the ramp by
-* 0.4 V near the SAE threshold, so code 1 fires within a few ps of code 0 there
-xtrim_inv0 trim0_n trim0 vddp vss sg13g2_inv_1
-xtrim_inv1 trim1_n trim1 vddp vss sg13g2_inv_1
-xtrim_inv2 trim2_n trim2 vddp vss sg13g2_inv_1
-xsw0 ramp trim0_n load0 vddp sg13_lv_pmos w=1.5u l=0.13u
-xset0 load0 arm_n vddp vddp sg13_lv_pmos w=1u l=0.13u
-xcap0 vss load0 vss vss sg13_lv_nmos w=1.6u l=0.5u
-xsw1 ramp trim1_n load1 vddp sg13_lv_pmos w=3u l=0.13u
-xset1 load1 arm_n vddp vddp sg13_lv_pmos w=2u l=0.13u
-xcap1_0 vss load1 vss vss sg13_lv_nmos w=1.6u l=0.5u
-xcap1_1 vss load1 vss vss sg13_lv_nmos w=1.6u l=0.5u
-xsw2 ramp trim2_n load2 vddp sg13_lv_pmos w=6u l=0.13u
-xset2 load2 arm_n vddp vddp sg13_lv_pmos w=4u l=0.13u
-xcap2_0 vss load2 vss vss sg13_lv_nmos w=1.6u l=0.5u
-xcap2_1 vss load2 vss vss sg13_lv_nmos w=1.6u l=0.5u
-xcap2_2 vss load2 vss vss sg13_lv_nmos w=1.6u l=0.5u
-xcap2_3 vss load2 vss vss sg13_lv_nmos w=1.6u l=0.5u
+* trim load, binary weighted mim units of about 9 fF, each switched at its bottom plate
+* to vss; gate-cap loads behind pmos switches lagged the ramp near the SAE threshold, so
+* the first step shrank to a few ps at ss, and a mim cap on an nmos tied to vss has no
+* such lag; while its bit is off, a small pmos ties the bottom plate to the ramp, so the
+* unit holds no charge: left floating, it came out of power-up charged and loaded the
+* first reads as an on unit would
+xtrim_unit0 ramp load0 cap_cmim w=2.4u l=2.4u
+xtrim_on0 load0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u
+xtrim_off0 load0 trim0 ramp vddp sg13_lv_pmos w=0.5u l=0.13u
+xtrim_unit1a ramp load1 cap_cmim w=2.4u l=2.4u
+xtrim_unit1b ramp load1 cap_cmim w=2.4u l=2.4u
+xtrim_on1 load1 trim1 vss vss sg13_lv_nmos w=4u l=0.13u
+xtrim_off1 load1 trim1 ramp vddp sg13_lv_pmos w=0.5u l=0.13u
+xtrim_unit2a ramp load2 cap_cmim w=2.4u l=2.4u
+xtrim_unit2b ramp load2 cap_cmim w=2.4u l=2.4u
+xtrim_unit2c ramp load2 cap_cmim w=2.4u l=2.4u
+xtrim_unit2d ramp load2 cap_cmim w=2.4u l=2.4u
+xtrim_on2 load2 trim2 vss vss sg13_lv_nmos w=8u l=0.13u
+xtrim_off2 load2 trim2 ramp vddp sg13_lv_pmos w=0.5u l=0.13u
 
 * the one inverter after the ramp, sized for the SAE net (4 tails, 16 reset pmos, 13 fF
 * of wire); the nmos clears SAE within the arm pulse, so the amplifiers reset before

@@ -95,8 +95,10 @@ def leakage_pattern():
     return pattern
 
 
-# sense_codes: reads of port a's slice bench, one clock period apart from the first edge
-CODES_FIRST_NS = 5.0
+# sense_codes: reads of port a's slice bench, one clock period apart from the first edge;
+# the bias preload settles from 0.38 V to 0.47 V at ss within 20 ns of the bench's start, and a
+# read at 15 ns still fired SAE 28 ps late there, so the first edge waits for it
+CODES_FIRST_NS = 20.0
 SLICE_NEAR_ROW, SLICE_FAR_ROW = 0, ROWS - 1
 
 
