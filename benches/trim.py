@@ -52,6 +52,11 @@ SEARCH_MAX_STEP = "0.5n"
 
 MARK = "trim-segment-done"
 
+# the search at ss stopped on a too-small time step at the reference pin 10 ns into the
+# power-up with 200 fF there (CI run of commit 1b2e2f3), as the leakage bench's wake did;
+# with 1 pF, a pad and its wire, as that bench has, the same stretch ran through
+IREF_PIN_FF = 1000
+
 # port B's bitline fall is placed from one step before port A's precharge release to one
 # step after its SAE, in quarters of that window, so five of the seven land inside it; with
 # the five inside alone, the falls at ss came early enough to miss the late half
@@ -182,7 +187,7 @@ def deck(title, notes, pattern, supply, control, max_step=MAX_STEP):
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = [title] + [f"* {note}" for note in notes] + [
         f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'twinport.spice'}", ""]
-    lines += stimulus(pattern, supply=supply)
+    lines += stimulus(pattern, supply=supply, iref_pin_ff=IREF_PIN_FF)
     lines.append("")
     lines += preload(pattern.initial, supply=supply)
     lines += power_up(supply=supply)

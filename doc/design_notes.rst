@@ -268,8 +268,46 @@ c. A base load of one code (0.8 um2) on the ramp: code 0 and code 1 at
    holds at vss, were tried next; they made the steps 10 to 18 ps and not
    monotonic (code 4 before code 3 at tt), and were taken out.
 
-The design keeps try c, whose figures stand in the table below; the row of
-the shortest step is on the pending list.
+Try c stood through the CI run of commit f81a168, where the step from code 0
+to code 1 was -0.2 ps at ss. Two more tries followed:
+
+d. Binary-weighted MIM units (``cap_cmim``, 2.4 by 2.4 um, about 9 fF; one,
+   two and four of them), each switched at its bottom plate by an nmos to
+   vss, so that the switch conducts fully at any level of the ramp. While
+   its bit is off, a 0.5 um pmos ties the unit's bottom plate to the ramp,
+   so the unit holds no charge; left floating, a unit came out of the
+   power-up charged and loaded the first reads as an on unit would. Part of
+   the short step at ss came from the bench: its first read of code 0 fell
+   while the bias preload was still settling (at ss, 0.45 V at 15 ns against
+   0.47 V settled), and fired SAE 28 to 32 ps late. The sense_codes bench now
+   starts its first edge at 20 ns. In the CI run of commit 1b2e2f3 the step
+   from code 0 to code 1 was 34.0 ps at ss, but the top steps shrank: the
+   shortest step was 24.1 ps at ss, 19.1 at sf, 16.2 at tt, 13.1 at fs and
+   11.6 at ff, each between codes 6 and 7. A run of that tt deck by hand with
+   the ramp saved showed why: the 4 um arm device left the ramp at 0.90 V at
+   the end of the 200 ps arm pulse with all seven units on, and the idle hold
+   brought it only to 1.035 V by the next access, against 1.11 V at code 0.
+   The access also began 130 ps later at code 7, since SAE falls only once
+   the ramp is up.
+e. The arm device 12 um wide, with its inverter 6 and 3 um, so that the ramp
+   charges fully within the arm pulse at every code. With the 2.4 um units
+   the steps were 18.7 to 25.2 ps at ff and 33.4 to 39.8 ps at ss, and the
+   steps that turn unit 0 on were up to 6 ps shorter than the others, since
+   the off-state bottom plate and switch drains take a larger share of a
+   single unit. Unit 0 is now 2.5 um and the units of bits 1 and 2 are 2.45
+   and 2.44 um. Runs by hand of the sense_codes decks of the CI run of commit
+   1b2e2f3 with the delay line so edited (2026-12-23) gave steps of 20.7 to
+   24.2 ps at ff, 35.7 to 39.2 ps at ss, 27.7 to 30.5 ps at tt, 27.9 to
+   31.0 ps at sf and 27.3 to 30.2 ps at fs, with at most 4.2 mV of split at
+   code 0 (ff). The margins to 20 and 40 ps are under 1 ps at ff and ss: the
+   MIM units do not track the corners as the gate loads did, and the ramp's
+   current and the level at which SAE fires put the ss step 1.7 to 1.9 times
+   the ff one. Two side tries were dropped: a dummy pmos on the ramp driven
+   by arm, to cancel the arm device's turn-off kick (code 0 starts about
+   30 mV above code 7), raised code 0 to 134 ps and its split to 35 mV at
+   ff; a slower arm_n rise widened the spread of the steps.
+
+The design keeps try e, whose CI figures stand in the table below.
 
 Split at the sense amplifier gates at SAE against code, and the delay from
 the dummy row gate to SAE (both at half supply), from the sense_codes bench

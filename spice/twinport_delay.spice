@@ -13,10 +13,12 @@ xgate_nr gate_s rd vss vss sg13_lv_nmos w=1u l=0.13u
 xstart_p start start_n vddp vddp sg13_lv_pmos w=1.5u l=0.13u
 xstart_n start start_n vss vss sg13_lv_nmos w=0.6u l=0.13u
 
-* ramp node, set high while arm is high: after each rising clock edge and in reset
-xarm_inv_p arm_n arm vddp vddp sg13_lv_pmos w=2u l=0.13u
-xarm_inv_n arm_n arm vss vss sg13_lv_nmos w=1u l=0.13u
-xarm ramp arm_n vddp vddp sg13_lv_pmos w=4u l=0.13u
+* ramp node, set high while arm is high: after each rising clock edge and in reset;
+* 12 um recharges the ramp with all seven trim units on within the 200 ps arm pulse: at
+* 4 um code 7 started 75 mV below code 0, which shortened the top steps to 16 ps at tt
+xarm_inv_p arm_n arm vddp vddp sg13_lv_pmos w=6u l=0.13u
+xarm_inv_n arm_n arm vss vss sg13_lv_nmos w=3u l=0.13u
+xarm ramp arm_n vddp vddp sg13_lv_pmos w=12u l=0.13u
 
 * idle hold from the end of sae to the next access
 * with the arm pulse alone, a ramp recharged from 0 V after a read started 28 to 40 mV
@@ -50,18 +52,20 @@ xbase vss ramp vss vss sg13_lv_nmos w=0.4u l=0.5u
 * the first step shrank to a few ps at ss, and a mim cap on an nmos tied to vss has no
 * such lag; while its bit is off, a small pmos ties the bottom plate to the ramp, so the
 * unit holds no charge: left floating, it came out of power-up charged and loaded the
-* first reads as an on unit would
-xtrim_unit0 ramp load0 cap_cmim w=2.4u l=2.4u
+* first reads as an on unit would. The off-state bottom plate and switch drains take a
+* larger share of the single unit, so unit 0 is drawn 2.5 um against 2.45 and 2.44 um,
+* which levels the steps to 20.7 ps (ff) to 39.2 ps (ss) a code
+xtrim_unit0 ramp load0 cap_cmim w=2.5u l=2.5u
 xtrim_on0 load0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u
 xtrim_off0 load0 trim0 ramp vddp sg13_lv_pmos w=0.5u l=0.13u
-xtrim_unit1a ramp load1 cap_cmim w=2.4u l=2.4u
-xtrim_unit1b ramp load1 cap_cmim w=2.4u l=2.4u
+xtrim_unit1a ramp load1 cap_cmim w=2.45u l=2.45u
+xtrim_unit1b ramp load1 cap_cmim w=2.45u l=2.45u
 xtrim_on1 load1 trim1 vss vss sg13_lv_nmos w=4u l=0.13u
 xtrim_off1 load1 trim1 ramp vddp sg13_lv_pmos w=0.5u l=0.13u
-xtrim_unit2a ramp load2 cap_cmim w=2.4u l=2.4u
-xtrim_unit2b ramp load2 cap_cmim w=2.4u l=2.4u
-xtrim_unit2c ramp load2 cap_cmim w=2.4u l=2.4u
-xtrim_unit2d ramp load2 cap_cmim w=2.4u l=2.4u
+xtrim_unit2a ramp load2 cap_cmim w=2.44u l=2.44u
+xtrim_unit2b ramp load2 cap_cmim w=2.44u l=2.44u
+xtrim_unit2c ramp load2 cap_cmim w=2.44u l=2.44u
+xtrim_unit2d ramp load2 cap_cmim w=2.44u l=2.44u
 xtrim_on2 load2 trim2 vss vss sg13_lv_nmos w=8u l=0.13u
 xtrim_off2 load2 trim2 ramp vddp sg13_lv_pmos w=0.5u l=0.13u
 
