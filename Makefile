@@ -13,7 +13,7 @@ PORT_PINS := clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 \
 	d3 d2 d1 d0 go we_q row3 row2 row1 row0 col3 col2 col1 col0 \
 	d_q3 d_q2 d_q1 d_q0 vddp vss
 
-.PHONY: all deps logic layout pictures generated netlists benches test check demo clean
+.PHONY: all deps logic logic-test layout pictures generated netlists benches test check demo clean
 .DELETE_ON_ERROR:
 
 GENERATED_SPICE := twinport.spice twinport_array.spice
@@ -61,6 +61,11 @@ demo: deps
 	$(PYTHON) scripts/demo.py
 
 logic: $(BUILD)/rtl/twinport_port.v $(BUILD)/spice/twinport_port.spice
+
+# the port logic's self-checking bench (Verilator) and reset test (Icarus) on the RTL, as the
+# sign-off's logic bench runs them; fails on any failure or unknown output, work in build/logic
+logic-test:
+	$(PYTHON) tests/logic/run.py --strict --out $(BUILD)/logic
 
 # synthesis
 # abc hangs on a long TMPDIR, so it gets a short scratch folder of its own

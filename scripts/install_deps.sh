@@ -5,7 +5,7 @@ set -eu
 python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 missing=""
-for tool in yosys ngspice klayout magic netgen signoff make; do
+for tool in yosys ngspice klayout magic netgen verilator iverilog signoff make; do
     command -v "$tool" >/dev/null 2>&1 || missing="$missing $tool"
 done
 if [ -n "$missing" ]; then
