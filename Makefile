@@ -13,7 +13,7 @@ PORT_PINS := clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 \
 	d3 d2 d1 d0 go we_q row3 row2 row1 row0 col3 col2 col1 col0 \
 	d_q3 d_q2 d_q1 d_q0 vddp vss
 
-.PHONY: all deps logic layout pictures generated netlists benches test check demo clean
+.PHONY: all deps logic flow layout pictures generated netlists benches test check demo clean
 .DELETE_ON_ERROR:
 
 GENERATED_SPICE := twinport.spice twinport_array.spice
@@ -77,6 +77,11 @@ $(BUILD)/spice/twinport_port.spice: $(BUILD)/synth/twinport_port.json scripts/sp
 	$(PYTHON) scripts/spice_supplies.py $< $@.tmp --top twinport_port \
 		--cells $(STDCELL_SPICE) --supplies vddp vss --pins "$(PORT_PINS)"
 	mv $@.tmp $@
+
+# the port logic through the stock OpenROAD flow at its slow and fast corners, on one core
+# in about 1.5 minutes; the run stays in build/flow
+flow: logic
+	$(PYTHON) scripts/flow.py $(BUILD)/flow
 
 # bitcell array from the kit's PCells
 layout: $(BUILD)/layout/twinport_array.gds
