@@ -75,8 +75,16 @@ the bias node, the planted footer fault's leakage run at ff stopped on a
 too-small time step at the reference pin as the macro woke, after it had
 printed 3.72 nA per bit, so the fault was not caught. With 1 pF at the pin
 instead of 200 fF (a pad and its wire), that run went through and missed the
-row; 10 times less resistance at the pin, or ``rshunt``, did not help. Only
-the leakage bench, the one with no reference current, uses 1 pF.
+row; 10 times less resistance at the pin, or ``rshunt``, did not help. The
+leakage bench, the one with no reference current, uses 1 pF.
+
+With the MIM trim units in the delay line, the trim search at ss stopped on
+a too-small time step at the reference pin 10 ns into the power-up, so the
+trim rows at ss had no value (CI run of commit 1b2e2f3). A copy of that
+search deck, cut at 14 ns and run by hand, stopped at the same point with
+200 fF, and ran through with 1 pF at the pin or with a maximum step of 0.4
+or 0.2 ns. The trim bench now has 1 pF at the pin. The whole trim at ss then
+ran through in the CI run of commit dc3546c.
 
 Sense-amplifier offset over its budget
 --------------------------------------
@@ -307,151 +315,186 @@ e. The arm device 12 um wide, with its inverter 6 and 3 um, so that the ramp
    30 mV above code 7), raised code 0 to 134 ps and its split to 35 mV at
    ff; a slower arm_n rise widened the spread of the steps.
 
-The design keeps try e, whose CI figures stand in the table below.
+The design keeps try e, whose CI figures stand in the tables below.
 
-Split at the sense amplifier gates at SAE against code, and the delay from
-the dummy row gate to SAE (both at half supply), from the sense_codes bench
-at 1.08 V in the CI run of commit ca23876 (schematic; the lower split of the
-reads of row 0 and row 15, and the later SAE):
+The delay from the dummy row gate to SAE and the split at the sense
+amplifier gates at SAE (both at half supply), from the sense_codes bench at
+1.08 V in the CI run of commit dc3546c (extracted bitline loads; the lower
+split of the reads of row 0 and row 15, and the later SAE):
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - tt delay (ps)
-     - tt split (mV)
-     - ss delay (ps)
-     - ss split (mV)
-     - ff delay (ps)
-     - ff split (mV)
+   * - Delay (ps), code
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
    * - 0
-     - 61.9
-     - -0.1
-     - 67.8
-     - 0.0
-     - 48.2
-     - 0.1
-   * - 1
-     - 74.7
-     - 1.5
-     - 68.1
-     - 0.0
-     - 68.2
-     - 8.9
-   * - 2
-     - 107.3
-     - 25.9
-     - 99.4
-     - 1.2
+     - 98.3
      - 99.8
-     - 58.6
+     - 88.8
+     - 94.1
+     - 103.2
+   * - 1
+     - 127.8
+     - 138.0
+     - 110.3
+     - 123.4
+     - 131.5
+   * - 2
+     - 157.9
+     - 176.1
+     - 133.4
+     - 153.7
+     - 161.7
    * - 3
-     - 141.5
-     - 85.0
-     - 131.6
-     - 17.4
-     - 133.6
-     - 140.7
+     - 187.7
+     - 215.3
+     - 155.6
+     - 183.5
+     - 191.5
    * - 4
-     - 176.7
-     - 163.8
-     - 166.2
-     - 60.3
-     - 165.3
-     - 230.2
+     - 218.3
+     - 253.6
+     - 179.8
+     - 214.5
+     - 221.7
    * - 5
-     - 211.8
-     - 244.0
-     - 199.6
-     - 115.5
-     - 200.9
-     - 323.8
+     - 246.8
+     - 291.7
+     - 201.3
+     - 243.1
+     - 250.6
    * - 6
-     - 247.8
-     - 319.7
-     - 233.1
-     - 174.3
-     - 234.3
-     - 404.8
+     - 275.0
+     - 327.4
+     - 222.7
+     - 271.7
+     - 278.5
    * - 7
-     - 283.6
-     - 387.5
-     - 266.9
-     - 231.5
-     - 269.2
-     - 477.0
+     - 302.7
+     - 363.7
+     - 243.4
+     - 299.6
+     - 305.8
 
-From code 1 to code 7 each code adds 31 to 36 ps at every corner. Code 0
-fires before the bitlines split at every corner (0.6 mV at most). At ss a die
-with a 4-sigma amplifier offset (55 mV at the 13.6 mV sigma) first passes at
-code 4 and keeps code 5, so code 7 leaves room.
+.. list-table::
+   :header-rows: 1
 
-The trim bench in the same CI run and again in that of commit f1b6c2c, with
-the same figures, searching at 1.08 V on row 15 word 3:
+   * - Split (mV), code
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 0
+     - 0.4
+     - -0.1
+     - 3.9
+     - 0.4
+     - 0.8
+   * - 1
+     - 6.6
+     - 0.7
+     - 15.3
+     - 6.1
+     - 6.7
+   * - 2
+     - 23.4
+     - 8.5
+     - 35.6
+     - 23.1
+     - 22.4
+   * - 3
+     - 49.5
+     - 29.3
+     - 61.2
+     - 49.5
+     - 47.4
+   * - 4
+     - 82.7
+     - 59.4
+     - 94.4
+     - 83.0
+     - 79.3
+   * - 5
+     - 120.0
+     - 95.6
+     - 127.9
+     - 117.6
+     - 116.6
+   * - 6
+     - 155.9
+     - 130.6
+     - 162.8
+     - 151.6
+     - 153.2
+   * - 7
+     - 193.4
+     - 167.9
+     - 196.0
+     - 185.1
+     - 191.4
+
+Each code adds 20.7 to 24.2 ps at ff, 27.3 to 31.0 ps at tt, sf and fs, and
+35.7 to 39.2 ps at ss. Code 0 fires with at most 4.2 mV of split (ff). At ss
+a die with a 4-sigma amplifier offset (22 mV at the 5.53 mV sigma) would first
+pass at about code 3 (29.3 mV) and keep code 4, so code 7 leaves room.
+
+The trim bench in the same CI run, searching at 1.08 V on row 15 word 3 and
+reading at the corner's supply (extracted array):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Wrong bits at codes 0, 1, 2
+     - Wrong bits at code 0
      - Kept code
      - Read access (ns)
      - Split at SAE, port A and port B (mV)
-   * - tt
-     - 4, 0
-     - 2
-     - 1.193
-     - 74.3, 99.5
-   * - ss
-     - 10, 4, 0
-     - 3
-     - 1.926
-     - 3.4, -8.3
-   * - ff
+   * - tt, 1.2 V
      - 0
      - 1
-     - 0.855
-     - 72.7, 139.2
-   * - sf
-     - 4, 0
-     - 2
-     - 1.508
-     - 8.0, 5.5
-   * - fs
-     - 4, 0
-     - 2
-     - 1.540
-     - 10.4, 7.5
+     - 1.242
+     - 31.2, 43.2
+   * - ss, 1.08 V
+     - 0
+     - 1
+     - 1.977
+     - 0.8, 0.9
+   * - ff, 1.32 V
+     - 0
+     - 1
+     - 0.904
+     - 67.6, 100.0
+   * - sf, 1.08 V
+     - 0
+     - 1
+     - 1.550
+     - 5.5, 8.1
+   * - fs, 1.08 V
+     - 0
+     - 1
+     - 1.588
+     - 6.0, 9.1
 
-Code 0 fails on the worst row and column at tt, ss, sf and fs, and passes at
-ff. At ff the slice gives 0.6 mV of split at code 0; on the whole macro a
-die with no offset resolves that, and the plan's aim that code 0 fail at
-every corner is missed there.
+Code 0 passes on the worst row and column at every corner. It failed at tt,
+ss, sf and fs with the first amplifier (CI run of commit f1b6c2c), and passes
+since the amplifier was resized, because the larger latch takes longer to
+decide and resolves the split that forms meanwhile (section Split over
+offset sigma). The split at SAE is taken where SAE crosses half the supply,
+so at ss the kept code reads right with under 1 mV there.
 
-The split at SAE is taken where SAE crosses half the supply. At ss and fs the
-kept code reads right with 3 to 10 mV there, and with -8.3 mV on port B at
-ss, because the split goes on growing while the amplifier decides. A die with
-no offset therefore passes as soon as the split at SAE is near zero, and
-keeps one step more: the kept split is then one step's worth, 30 to 140 mV,
-against the 6 amplifier sigmas (82 to 136 mV) that split_over_offset_sigma
-asks. With the amplifier at the plan's 8 mV sigma, one step at ss would be
-close to it. Both the goal and split_balance are on the pending list.
+Port A's split at SAE is lower than port B's at every corner, in the read
+that follows a read of the other value by the same port. Holding precharge
+on until SAE has fallen (try 4) did not change it, so the amplifiers' reset
+is not the cause. The cause is in the section on the split balance below.
 
-Port A's split at SAE is lower than port B's at every corner (74.3 against
-99.5 mV at tt), in the read that follows a read of the other value by the
-same port: in the first whole-macro trim run at tt, 63 mV there against 91 to
-106 mV in the other three judged reads, at SAE times within 24 ps of each
-other. Holding precharge on until SAE has fallen (try 4) did not change it,
-so the amplifiers' reset is not the cause. The cause was found later, and is
-in the section on the split balance below.
-
-The rows of the redesign in the CI run of commit f1b6c2c: wordline_precharge_gap
-met at every corner (80.6 ps at ff to 245.8 ps at ss), iref_sae_once met (one SAE a read while IREF ramps), function
-met at every corner, sense_code0_early and sense_step_most met at every
-corner, sense_step_least missed (0.3 ps at ss, 12.7 ps at tt, 20.0 ps at ff).
-Since the access now also waits for the arm pulse, WLEN follows the new row
-by 182 ps (ff) to 424 ps (ss) in the wordline_order bench, with the old row
-under 0.6 mV, and read_access grew to 1.93 ns at ss.
+Since the access waits for the arm pulse, WLEN follows the new row by 182 ps
+(ff) to 424 ps (ss) in the wordline_order bench, with the old row under
+0.6 mV (CI run of commit f1b6c2c).
 
 Split balance and the history of a read
 ---------------------------------------
@@ -603,11 +646,56 @@ step adds after the first code that reads right. Attempts so far:
 Neither raised the kept split. The larger amplifier integrates the split
 longer before its latch decides, so a die with no offset now reads right
 at code 0 at every corner, with SAE ahead of the bitlines at ss, sf and fs,
-and the trim keeps code 1. The split at SAE at code 1 is then near 0 mV at
-ss, sf and fs, and the goal is below 0. A faster decision (a stronger tail,
-or a smaller latch at the cost of offset) would move the first pass of such
-a die to a code at which the bitlines have split, and is the next attempt;
-it has not been run.
+and the trim keeps code 1. The split at SAE at code 1 was then near 0 mV at
+ss, sf and fs (-0.49 to -0.24 mV in the CI run of commit f81a168), and the
+goal was below 0.
+
+3. The delay line was given MIM trim units and a stronger arm device
+   (tries d and e of the section Sense timing that trims), so that code 1
+   fires a full step after code 0 at every corner. At ss that step had been
+   a few picoseconds. In the CI run of commit dc3546c the trim still first
+   passes at code 0 and keeps code 1 at every corner, and the split at SAE
+   there is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split at SAE, code 1 (mV)
+     - Offset sigma, 40 samples (mV)
+     - Ratio
+   * - ss
+     - 0.75
+     - 5.53
+     - 0.14
+   * - sf
+     - 5.50
+     - 6.49
+     - 0.85
+   * - fs
+     - 5.95
+     - 7.41
+     - 0.80
+   * - tt
+     - 31.2
+     - 7.56
+     - 4.13
+   * - ff
+     - 67.6
+     - 10.29
+     - 6.57
+
+The goal is met at ff alone. It is out of reach at the slow corners with a
+trim that keeps the first passing code plus one step. A die with no offset
+passes at the first code whose split, grown while the amplifier decides, has
+the right sign, and that is code 0 at every corner. At ss the sense_codes
+bench gives 0.7, 8.5 and 29.3 mV at codes 1, 2 and 3 (CI run of commit
+dc3546c), against six sigmas of 33 mV, so the kept code there would have to
+be 4, after a first pass at code 3. A die with no offset that fails with
+8.5 mV of split at SAE would need an amplifier that is wrong without an
+offset. A step long enough to add 33 mV at ss from code 0 would be about
+120 ps, outside the 20 to 40 ps of the trim steps. The goal stays on the
+pending list with these figures.
 
 Layout of the array
 -------------------
@@ -632,7 +720,10 @@ f81a168 the wake at ff stopped there again, 8 ns after the end of standby,
 and the leakage rows at ff had no value. At a 1 ns step it runs through
 (``signoff sim`` at ff, 2026-12-23: 2.20 nA per bit, drift 3.3%, wake
 wordline 13.0 mV, no cell flipped). The sense_codes slice now carries the extracted 18 and
-32 fF in place of the estimates.
+32 fF in place of the estimates. In the CI run of commit dc3546c the leakage
+run at ff was stopped at its 10-minute budget, while a second sign-off run
+shared the machine, so its rows at ff had no value again; the bench's budget
+is now 20 minutes, against 3.5 CPU minutes on a quiet machine.
 
 Port B writing beside a port A read
 -----------------------------------
@@ -664,6 +755,14 @@ SAE, most when the fall landed mid-window. At ss the split at SAE fell to
 -12.8 mV, and the amplifier still resolved every read, because the split
 grew to 70 mV within 100 ps after SAE. The transient took 12 to 16 CPU
 minutes with seven points. The row coupling_errors holds it at every corner.
+
+On the extracted array in the CI run of commit f81a168, the trim kept code 1
+at ss with SAE ahead of the bitlines (-0.5 to -0.1 mV of split), and port B's
+write flipped 26 bits of port A's reads there, with none wrong at tt and ff.
+With code 1 a full step after code 0 (tries d and e of the section Sense
+timing that trims), every bit was right at every corner in the CI run of
+commit dc3546c. The least split at SAE over the sweep was -4.16 mV at ss,
+1.39 mV at sf and fs, 28.4 mV at tt and 72.4 mV at ff.
 
 Crossings
 ---------
