@@ -1094,3 +1094,30 @@ Not run at the crossings:
 - iref_ramp and power, whose rows are set at tt and which are not the
   shortest bench of any block;
 - the extracted array, which is not drawn yet.
+
+Port logic in the flow
+----------------------
+
+The port logic is placed and routed by the stock OpenROAD-flow-scripts flow
+for ihp-sg13g2 (``make flow``, about 1.5 minutes on one core). It is timed at
+the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with
+a 5% early and late derate and a 10 ns clock, on propagated clocks.
+
+Go must rise no earlier than 60 ps before the last new row, column,
+write-enable and data output has settled, clock tree included, which is the
+margin that the wordline_order bench left on the unplaced logic. Written as
+a check that the access outputs settle first, it failed by 14 ps at slow,
+because the flow could only speed up the access registers. It is now a hold
+check on go, which the flow repairs by delaying go. With the kit's delay
+cells allowed, the flow did not repair go at all, so they are excluded, and
+one sg13g2_buf_1 (0.09 ns at slow) is inserted. That buffer is not in the
+macro's netlist, which the benches simulate from the unplaced synthesis, so
+the read access in the flow is about 0.09 ns longer than the benches give.
+
+The plan splits 0.5 ns of the output budget to the clock and the register.
+At slow that gave -0.30 ns of setup slack (0.32 ns of clock tree, 0.36 ns
+from clock to output and 0.12 ns of output buffer), so the outputs are
+constrained to 1 ns from the clock pin. With the read access at 1.98 ns at
+ss, the access stays inside 5 ns. The routed logic has no violations, 0.151
+ns of setup and 0.043 ns of hold slack, and 43.1 ps of slack on the order of
+go (``signoff sim`` of the flow bench, 2026-12-23).

@@ -110,8 +110,9 @@ of the pending list, named in the last column.
        synthesised logic has no clock tree, so 60 ps is the skew budget that
        the placed port logic must keep.
      - wordline_order bench (wordline_order_lead, wordline_order_glitch) at
-       every corner; function pattern (row 15 to 0 write, read-back); the
-       flow constraint is pending with the flow
+       every corner; function pattern (row 15 to 0 write, read-back); flow
+       bench, which holds go within 60 ps of the last access output, clock
+       tree included (flow_row_order)
    * - C2
      - A write on one port and a read on the other in the same column and
        another row couple rail-to-rail swing into the read bitlines, and no
@@ -163,11 +164,11 @@ of the pending list, named in the last column.
        whole trim range, so every die keeps code 1.
      - loses the technique
      - SAE is one inverter after a starved ramp that starts beside WLEN on
-       reads only; the trim load sets the slope, so code 0 fires before the
-       bitlines split and each code from 1 to 7 adds 30 to 40 ps; the step
-       from code 0 to code 1 is still short (pending).
-     - trim bench (code 0 fails, kept code above 1); sense_codes bench
-       (sense_code0_early, sense_step_least, sense_step_most)
+       reads only; switched MIM units set the slope, so code 0 fires before
+       the bitlines split and each code adds 20 to 40 ps at every corner.
+     - sense_codes bench (sense_code0_early, sense_step_least,
+       sense_step_most); trim bench, where code 0 still passes at ss
+       (trim_code0_ss, pending)
    * - F5
      - The wordline stays open 0.9 to 1.3 ns after SAE and precharge starts
        before it falls.
