@@ -1,0 +1,236 @@
+"""Bitline split at the sense amplifier gates against time, and the read failure probability against trim code.
+
+The discharging bitline of a read follows
+
+    dVBL/dt = -Iread(VBL, VWL(t)) / CBL
+
+from VBL = VDD, where Iread is the current of one cell with both wordlines at
+VWL, VWL(t) the wordline as the row decoder drives it, and CBL the bitline with
+the column mux and the amplifier input load. The amplifier gate behind the mux
+lags the bitline by the mux time constant,
+
+    dVDL/dt = (VBL - VDL) / tau_mux,
+
+and the split is VDD - VDL, the other line staying at VDD. Sense enable fires
+tSAE(code) after the same start as VWL(t). A read fails when the amplifier
+offset, Gaussian with sigma_os, exceeds the split the wrong way:
+
+    P(code) = Phi(-dV(tSAE(code)) / sigma_os)
+"""
+
+import json
+import math
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.interpolate import RegularGridInterpolator
+from scipy.stats import norm
+
+from .trim import CODES
+
+
+class ModelError(ValueError):
+    """A model parameter that is missing, garbled or out of its range."""
+
+
+def axis(name, values):
+    data = np.asarray(values, dtype=float)
+    if data.ndim != 1 or len(data) < 2:
+        raise ModelError(f"{name} must hold at least two points")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(data) <= 0):
+        raise ModelError(f"{name} does not rise monotonically")
+    return data
+
+
+def positive(name, value, allow_zero=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} of {value!r} is not a number") from None
+    if not math.isfinite(number) or number < 0 or (number == 0 and not allow_zero):
+        raise ModelError(f"{name} of {value!r} must be {'0 or more' if allow_zero else 'above 0'}")
+    return number
+
+
+class ReadCurrent:
+    """Iread(VBL, VWL) of one cell with both wordlines at VWL, from a DC sweep of both."""
+
+    def __init__(self, bitline_v, wordline_v, current_a):
+        self.bitline_v = axis("bitline sweep", bitline_v)
+        self.wordline_v = axis("wordline sweep", wordline_v)
+        current = np.asarray(current_a, dtype=float)
+        if current.shape != (len(self.wordline_v), len(self.bitline_v)):
+            raise ModelError(f"read current of shape {current.shape} does not match the sweeps "
+                             f"({len(self.wordline_v)} wordline by {len(self.bitline_v)} bitline points)")
+        if not np.all(np.isfinite(current)):
+            raise ModelError("read current holds a value that is not finite")
+        full = current[-1].max()
+        if full <= 0:
+            raise ModelError("the cell draws no read current with its wordlines high")
+        # junction leakage and the 0 node's own level give a few nA the other way near VBL = 0
+        if current.min() < -0.01 * full:
+            raise ModelError(f"read current of {current.min():g} A flows out of the cell")
+        self.current_a = current
+        self.table = RegularGridInterpolator((self.wordline_v, self.bitline_v), current)
+
+    def __call__(self, bitline_v, wordline_v):
+        point = (np.clip(wordline_v, self.wordline_v[0], self.wordline_v[-1]),
+                 np.clip(bitline_v, self.bitline_v[0], self.bitline_v[-1]))
+        return max(float(self.table(point)), 0.0)
+
+    def full(self, supply):
+        """Current with the bitline and both wordlines at the supply."""
+        return self(supply, supply)
+
+    def as_dict(self):
+        return {"bitline_v": self.bitline_v.tolist(), "wordline_v": self.wordline_v.tolist(),
+                "current_a": self.current_a.tolist()}
+
+
+def weaker(first, second, supply):
+    """The cell side that draws less current at full wordline, which splits its bitline last."""
+    return first if first.full(supply) <= second.full(supply) else second
+
+
+class Wordline:
+    """The wordline against time from the start of the access, held at its ends outside the run."""
+
+    def __init__(self, time_s, volts):
+        self.time_s = axis("wordline time", time_s)
+        self.volts = np.asarray(volts, dtype=float)
+        if self.volts.shape != self.time_s.shape or not np.all(np.isfinite(self.volts)):
+            raise ModelError("wordline levels must be finite and one for each time")
+
+    def __call__(self, time_s):
+        return float(np.interp(time_s, self.time_s, self.volts))
+
+    def as_dict(self):
+        return {"time_s": self.time_s.tolist(), "volts": self.volts.tolist()}
+
+
+class ReadPath:
+    """Parameters of one corner and supply, each fitted from a block run there."""
+
+    def __init__(self, supply, read_current, bitline_f, mux_s, wordline, sense_s, offset_sigma_v=None):
+        self.supply = positive("supply", supply)
+        if not isinstance(read_current, ReadCurrent) or not isinstance(wordline, Wordline):
+            raise ModelError("the read path needs a ReadCurrent and a Wordline")
+        self.read_current = read_current
+        self.bitline_f = positive("bitline capacitance", bitline_f)
+        self.mux_s = positive("mux time constant", mux_s, allow_zero=True)
+        self.wordline = wordline
+        times = np.asarray(sense_s, dtype=float)
+        if times.shape != (CODES,) or not np.all(np.isfinite(times)):
+            raise ModelError(f"sense enable times must be {CODES} finite values, one a code")
+        if times.min() <= wordline.time_s[0]:
+            raise ModelError("sense enable fires before the wordline waveform starts")
+        self.sense_s = times
+        self.offset_sigma_v = None if offset_sigma_v is None else positive("offset sigma", offset_sigma_v)
+
+    def split(self, times_s):
+        """Split at the amplifier gates at each time, in V."""
+        times = np.atleast_1d(np.asarray(times_s, dtype=float))
+        if not np.all(np.isfinite(times)):
+            raise ModelError("split times must be finite")
+        start = self.wordline.time_s[0]
+        end = float(times.max())
+        if end <= start:
+            return np.zeros_like(times)
+
+        def slope(time, state):
+            bitline, dataline = state
+            current = self.read_current(bitline, self.wordline(time))
+            follow = (bitline - dataline) / self.mux_s if self.mux_s > 0 else 0.0
+            return [-current / self.bitline_f, follow]
+
+        # the wordline table has corners a few ps apart, so the step is held below them
+        step = max(float(np.min(np.diff(self.wordline.time_s))), (end - start) / 4000)
+        solution = solve_ivp(slope, (start, end), [self.supply, self.supply], dense_output=True,
+                             rtol=1e-7, atol=1e-9, max_step=step)
+        if not solution.success:
+            raise ModelError(f"the split did not integrate: {solution.message}")
+        inside = np.clip(times, start, end)
+        levels = solution.sol(inside)
+        dataline = levels[0] if self.mux_s == 0 else levels[1]
+        return np.where(times > start, self.supply - dataline, 0.0)
+
+    def split_at_sense(self):
+        """Split at SAE for codes 0 to 7, in V."""
+        return self.split(self.sense_s)
+
+    def failure_probability(self):
+        """Probability that one read fails at each code, from the split at SAE and the offset sigma."""
+        if self.offset_sigma_v is None:
+            raise ModelError("the read path has no amplifier offset sigma")
+        return read_failure(self.split_at_sense(), self.offset_sigma_v)
+
+    def as_dict(self):
+        return {"supply": self.supply, "read_current": self.read_current.as_dict(), "bitline_f": self.bitline_f,
+                "mux_s": self.mux_s, "wordline": self.wordline.as_dict(), "sense_s": self.sense_s.tolist(),
+                "offset_sigma_v": self.offset_sigma_v}
+
+    @classmethod
+    def from_dict(cls, data):
+        try:
+            return cls(data["supply"], ReadCurrent(**data["read_current"]), data["bitline_f"], data["mux_s"],
+                       Wordline(**data["wordline"]), data["sense_s"], data.get("offset_sigma_v"))
+        except (KeyError, TypeError) as error:
+            raise ModelError(f"read path parameters are incomplete: {error}") from None
+
+
+def read_failure(split_v, sigma_v):
+    """P = Phi(-split / sigma) of a Gaussian amplifier offset."""
+    sigma = positive("offset sigma", sigma_v)
+    split = np.asarray(split_v, dtype=float)
+    if not np.all(np.isfinite(split)):
+        raise ModelError("split must be finite")
+    return norm.cdf(-split / sigma)
+
+
+def failure_table(paths):
+    """P against trim code and supply, {supply: [P at codes 0 to 7]}, from one read path per supply."""
+    table = {}
+    for path in paths:
+        if path.supply in table:
+            raise ModelError(f"two read paths at {path.supply} V")
+        table[path.supply] = path.failure_probability()
+    if not table:
+        raise ModelError("no read path given")
+    return dict(sorted(table.items()))
+
+
+def split_error_pct(model_v, transistor_v):
+    """Largest error of the model's split against the transistors', over the codes compared, in %.
+
+    Both map a trim code to the split at SAE. Each code's error is taken
+    against that code's transistor split.
+    """
+    if not model_v or set(model_v) != set(transistor_v):
+        raise ModelError(f"model codes {sorted(model_v)} and transistor codes {sorted(transistor_v)} differ")
+    worst = 0.0
+    for code in model_v:
+        model, transistor = float(model_v[code]), float(transistor_v[code])
+        if not (math.isfinite(model) and math.isfinite(transistor)):
+            raise ModelError(f"split at code {code} is not finite")
+        if transistor == 0:
+            raise ModelError(f"transistor split at code {code} is exactly 0, so no relative error can be taken")
+        worst = max(worst, abs(model - transistor) / abs(transistor) * 100)
+    return worst
+
+
+def save(path, filename):
+    with open(filename, "w") as handle:
+        json.dump(path.as_dict(), handle, indent=1)
+
+
+def load(filename):
+    try:
+        with open(filename) as handle:
+            data = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise ModelError(f"cannot read model parameters from {filename}: {error}") from None
+    if not isinstance(data, dict):
+        raise ModelError(f"{filename} does not hold one read path")
+    return ReadPath.from_dict(data)
