@@ -96,5 +96,17 @@ pictures: $(BUILD)/layout/twinport_array.gds layout/render.py
 crossings: logic layout
 	$(PYTHON) scripts/crossings.py $(BUILD)/crossings
 
+# production trim at 1.08 V on 1000 model dies, from a model bench run and 40 sa_offset samples
+# at one corner; outside CI, about 10 CPU minutes, most of them the model bench's whole-macro read
+TRIM_CORNER ?= tt
+TRIM_RUNS := $(BUILD)/signoff/twinport.sim
+.PHONY: production-trim
+production-trim: logic layout
+	signoff sim signoff/twinport.toml model --corner $(TRIM_CORNER) --at vdd=1.08
+	signoff sim signoff/twinport.toml sa_offset --corner $(TRIM_CORNER) --at vdd=1.08 --samples 40
+	$(PYTHON) scripts/production_trim.py \
+		$(TRIM_RUNS).model/spec/model/$(TRIM_CORNER)_vdd_1.08/model_parameters.json \
+		$(TRIM_RUNS).sa_offset/spec/sa_offset
+
 clean:
 	rm -rf $(BUILD)

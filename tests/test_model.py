@@ -165,6 +165,9 @@ def test_sweep_of_the_wrong_shape_fails():
 def test_current_out_of_the_cell_fails():
     with pytest.raises(ModelError):
         ReadCurrent(np.linspace(0, SUPPLY, 5), [0.0, SUPPLY], np.full((2, 5), -CELL_A))
+    turning = np.full((2, 5), CELL_A)
+    turning[:, 0] = -CELL_A
+    assert ReadCurrent(np.linspace(0, SUPPLY, 5), [0.0, SUPPLY], turning)(0.0, SUPPLY) == 0.0
     with pytest.raises(ModelError):
         ReadCurrent(np.linspace(0, SUPPLY, 5), [0.0, SUPPLY], np.zeros((2, 5)))
 

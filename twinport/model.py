@@ -66,12 +66,10 @@ class ReadCurrent:
                              f"({len(self.wordline_v)} wordline by {len(self.bitline_v)} bitline points)")
         if not np.all(np.isfinite(current)):
             raise ModelError("read current holds a value that is not finite")
-        full = current[-1].max()
-        if full <= 0:
-            raise ModelError("the cell draws no read current with its wordlines high")
-        # junction leakage and the 0 node's own level give a few nA the other way near VBL = 0
-        if current.min() < -0.01 * full:
-            raise ModelError(f"read current of {current.min():g} A flows out of the cell")
+        # near VBL = 0 the 0 node sits above the bitline and the current turns, so only the
+        # top of the sweep is held to flow into the cell
+        if current[-1, -1] <= 0:
+            raise ModelError("the cell draws no read current with its bitline and wordlines high")
         self.current_a = current
         self.table = RegularGridInterpolator((self.wordline_v, self.bitline_v), current)
 

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Production trim at 1.08 V on model dies, from the model bench's parameters and the sa_offset bench's samples.
+
+    production_trim.py MODEL_PARAMETERS SA_OFFSET_RUNS [--dies 1000] [--seed 1]
+
+MODEL_PARAMETERS is the model_parameters.json of a model bench run at 1.08 V,
+SA_OFFSET_RUNS the folder of an sa_offset run with one sub-folder a sample.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from twinport.model import ModelError, load, read_failure  # noqa: E402
+from twinport.production import (BITS, PORTS, ProductionError, draw_offsets, histogram, march,  # noqa: E402
+                                 offset_from_log, offset_sigma, search)
+from twinport.trim import CODES  # noqa: E402
+
+TRIM_VDD = 1.08
+
+
+def offsets_of(folder):
+    logs = sorted(Path(folder).glob("*/run.log"))
+    if not logs:
+        raise ProductionError(f"no sa_offset sample logs in {folder}")
+    return [offset_from_log(log.read_text()) for log in logs]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("parameters")
+    parser.add_argument("offsets")
+    parser.add_argument("--dies", type=int, default=1000)
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args()
+
+    try:
+        path = load(args.parameters)
+        if abs(path.supply - TRIM_VDD) > 1e-3:
+            raise ProductionError(f"the parameters were fitted at {path.supply:g} V, not at {TRIM_VDD:g} V")
+        samples = offsets_of(args.offsets)
+        sigma = offset_sigma(samples)
+        splits = path.split_at_sense()
+        offsets = draw_offsets(args.dies, sigma, args.seed)
+        first, kept = search(lambda code, dies: march(splits[code], offsets[dies]), args.dies)
+        counts, last, never = histogram(first, kept)
+    except (ModelError, ProductionError, OSError) as error:
+        print(f"production_trim: {error}", file=sys.stderr)
+        return 1
+
+    amplifiers = PORTS * BITS
+    print(f"production trim at {TRIM_VDD:g} V on {args.dies} model dies, seed {args.seed}, "
+          f"march C- on both ports, {amplifiers} amplifiers a die")
+    print(f"amplifier offset sigma {sigma * 1e3:.2f} mV from {len(samples)} sa_offset samples")
+    print("code  SAE (ps)  split (mV)  P read fail  P die pass")
+    failure = read_failure(splits, sigma)
+    for code in range(CODES):
+        # a die passes a code when every amplifier beats its offset both ways
+        die_pass = max(1 - 2 * failure[code], 0.0) ** amplifiers
+        print(f"{code:4d}  {path.sense_s[code] * 1e12:8.1f}  {splits[code] * 1e3:10.2f}  "
+              f"{failure[code]:11.3e}  {die_pass:10.4f}")
+    print("kept code  dies")
+    for code, count in counts.items():
+        print(f"{code:9d}  {count}")
+    print(f"failed, first pass at code {CODES - 1}: {last}")
+    print(f"failed, no passing code: {never}")
+    good = int(np.sum(kept >= 0))
+    print(f"yield = {100 * good / args.dies:.1f} % ({good} of {args.dies})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
