@@ -6,7 +6,7 @@ wordlines swept together (Iread against VBL and VWL, each side of the cell),
 a transient of the drawn array's column 15 behind its precharge, mux and
 amplifier with a sink of the cell's read current on each line in turn (CBL and
 the mux time constant), and port A's logic, timer, row decoder, delay line and
-bias reading row 15 at every code (SAE and the dummy wordline from the dummy row
+bias reading row 15 at every code (SAE and row 15's wordline from the dummy row
 gate). The parameters go to model_parameters.json. A whole-macro transient at
 the corner's VDD then steps TRIM up from code 0, two reads of row 15 word 3 on
 port A a code with port B writing the same row, paused after each code as the
@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim as trim_bench  # noqa: E402
-from twinport.benches import initial_content  # noqa: E402
+from twinport.benches import CODES_FIRST_NS, initial_content  # noqa: E402
 from twinport.model import ModelError, ReadCurrent, ReadPath, Wordline, save, split_error_pct, weaker  # noqa: E402
 from twinport.pattern import BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column, port_stimulus, preload, read, \
     source, write  # noqa: E402
@@ -66,9 +66,11 @@ def header_lines(title, notes):
 
 def run_ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
+    before = trim_bench.cpu_minutes()
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, check=False)
+    print(f"{name}: {trim_bench.cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
 
@@ -193,7 +195,8 @@ def timing_reads():
 
 
 def timing_pattern():
-    pattern = Pattern(initial_content(), trim=0, start_ns=POWER_UP_NS)
+    # no sleep block here, so the first edge waits only for the bias preload
+    pattern = Pattern(initial_content(), trim=0, start_ns=CODES_FIRST_NS)
     for index, (row, code) in enumerate(timing_reads()):
         if code != pattern.trim:
             pattern.set_trim(code)
@@ -202,7 +205,7 @@ def timing_pattern():
 
 
 def timing_deck(pattern):
-    lines = header_lines("model timing: SAE and the dummy wordline of port a against the trim code", [
+    lines = header_lines("model timing: SAE and the row 15 wordline of port a against the trim code", [
         "port logic, timer, row decoder, delay line and bias as in the top netlist, the array's load lumped",
         "a settling read, then rows 0 and 15 of word 3 at each code; benches/model.py takes both from the dummy row gate"])
     lines += ["vdd vdd 0 {vdd}", "iref 0 iref dc 10u", f"riref iref 0 10meg",
@@ -240,7 +243,7 @@ def timing_deck(pattern):
     lines += [f".ic v(xrowdec.wl{row}_n)={{vdd}} v(wl{row})=0" for row in range(ROWS)]
     lines += [".ic v(xrowdec.dummy_n)={vdd} v(pre_n)={vdd} v(wlen)=0 v(wren)=0",
               f".ic v(vbn)={0.5} v(iref)={0.5}"]
-    saved = "v(clka) v(xrowdec.dummy_n) v(dwl) v(sae)"
+    saved = f"v(clka) v(xrowdec.dummy_n) v(dwl) v(wl{ROW}) v(sae)"
     lines += [".option klu method=gear reltol=1e-4", f".tran 10p {pattern.stop_ns:.1f}n 0 0.1n uic", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}", "run",
               f"wrdata timing.data {saved}", ".endc", ".end"]
@@ -248,10 +251,15 @@ def timing_deck(pattern):
 
 
 def sense_timing(folder, supply):
-    """SAE of each code after the dummy row gate on row 15 (s), and the dummy wordline of the code 7 read."""
+    """SAE of each code after the dummy row gate on row 15 (s), and row 15's wordline in the code 7 read.
+
+    The dummy wordline reached half supply 62 ps after its gate at tt, and
+    row 15 of the whole macro 76 ps after it, so the model takes row 15's own
+    driver with the array's load lumped on it rather than the dummy.
+    """
     pattern = timing_pattern()
     run_ngspice(folder, "timing", timing_deck(pattern))
-    waves = load_wrdata(folder / "timing.data", ["v(clka)", "v(xrowdec.dummy_n)", "v(dwl)", "v(sae)"])
+    waves = load_wrdata(folder / "timing.data", ["v(clka)", "v(xrowdec.dummy_n)", "v(dwl)", f"v(wl{ROW})", "v(sae)"])
     time = waves["time"]
     trim_bench.check_reached(waves, pattern.stop_ns, "timing")
     half = supply / 2
@@ -264,9 +272,13 @@ def sense_timing(folder, supply):
         sense[code] = crossing(time, waves["v(sae)"], half, True, gates[code], end) - gates[code]
     latest = max(sense.values())
     grid = np.arange(-0.2e-9, latest + 50e-12, WORDLINE_GRID_S)
-    wordline = Wordline(grid, np.interp(gates[CODES - 1] + grid, time, waves["v(dwl)"]))
+    wordline = Wordline(grid, np.interp(gates[CODES - 1] + grid, time, waves[f"v(wl{ROW})"]))
     if wordline.volts[0] > 0.1 * supply:
-        raise WaveformError(f"the dummy wordline sits at {wordline.volts[0]:.3f} V before its row gate")
+        raise WaveformError(f"row {ROW}'s wordline sits at {wordline.volts[0]:.3f} V before its row gate")
+    for name in ("v(dwl)", f"v(wl{ROW})"):
+        rise = crossing(time, waves[name], half, True, gates[CODES - 1], gates[CODES - 1] + 1e-9)
+        print(f"model: {name} at half supply {(rise - gates[CODES - 1]) * 1e12:.1f} ps after the dummy row gate",
+              file=sys.stderr)
     return [sense[code] for code in range(CODES)], wordline
 
 
@@ -303,13 +315,26 @@ def judged(pattern, code):
 
 def read_probes():
     names = [f"q{port}{bit}" for port in "ab" for bit in range(BITS)]
-    names += ["clka", "xmacro.sae_a", "xmacro.rst_n_int", "xmacro.clamp"]
+    names += ["clka", "xmacro.sae_a", "xmacro.rst_n_int", "xmacro.clamp", "xmacro.xrowdec_a.dummy_n",
+              f"xmacro.wl_a{ROW}"]
     names += [f"xmacro.{line}_a{bit}" for bit in range(BITS) for line in ("dl", "dlb")]
     return names
 
 
 def group_end_ns(pattern, code):
     return max(access.edge_ns for access in judged(pattern, code)) + PERIOD_NS - 0.5
+
+
+def report_timing(waves, reads, supply):
+    """Wordline and SAE of the macro's reads after the dummy row gate, beside the block run's."""
+    time, half = waves["time"], supply / 2
+    for access in reads:
+        start, end = access.edge_ns * 1e-9, (access.edge_ns + PERIOD_NS / 2) * 1e-9
+        gate = crossing(time, waves["xrowdec_a.dummy_n"], half, False, start, end)
+        wordline = crossing(time, waves[f"wl_a{ROW}"], half, True, start, end)
+        sense = crossing(time, waves["sae_a"], half, True, gate, end)
+        print(f"macro read at {access.edge_ns:g} ns, code {access.trim}: wordline {(wordline - gate) * 1e12:.1f} ps "
+              f"and SAE {(sense - gate) * 1e12:.1f} ps after the dummy row gate", file=sys.stderr)
 
 
 def transistor_read(folder):
@@ -330,6 +355,7 @@ def transistor_read(folder):
     supply = float(os.environ["SIGNOFF_VDD"])
 
     splits, errors, first_pass = {}, {}, None
+    before = trim_bench.cpu_minutes()
     with open(folder / "read.log", "w") as log:
         session = subprocess.Popen(["ngspice", "-p", "read.sp"], cwd=folder, stdin=subprocess.PIPE,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -359,6 +385,7 @@ def transistor_read(folder):
                 errors[code] = len(misses(waves, reads, supply))
                 if errors[code] == 0 or first_pass is not None:
                     splits[code] = min(read_timing(waves, reads, supply)[1].values())
+                    report_timing(waves, reads, supply)
                 if first_pass is not None:
                     break
                 if errors[code] == 0:
@@ -371,6 +398,7 @@ def transistor_read(folder):
             if session.poll() is None:
                 session.kill()
             session.wait()
+    print(f"read: {trim_bench.cpu_minutes() - before:.1f} CPU minutes", file=sys.stderr)
     print("wrong bits per code: " + " ".join(str(errors.get(code, "-")) for code in range(CODES)), file=sys.stderr)
     kept = keep_code([errors.get(code) == 0 for code in range(CODES)])
     if errors.get(kept, 0):
