@@ -30,8 +30,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim as trim_bench  # noqa: E402
 from twinport.benches import CODES_FIRST_NS, initial_content  # noqa: E402
 from twinport.model import ModelError, ReadCurrent, ReadPath, Wordline, save, split_error_pct, weaker  # noqa: E402
-from twinport.pattern import BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column, port_stimulus, preload, read, \
-    source, write  # noqa: E402
+from twinport.pattern import (BIAS_PRELOAD_V, BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column,  # noqa: E402
+                              port_stimulus, preload, read, source, write)
 from twinport.read_timing import read_timing, stale_rows  # noqa: E402
 from twinport.readback import check_awake, misses  # noqa: E402
 from twinport.trim import CODES, TrimFailure, keep_code  # noqa: E402
@@ -40,9 +40,7 @@ from twinport.waveform import WaveformError, crossing, load_wrdata  # noqa: E402
 ROW, WORD = trim_bench.WORST_ROW, trim_bench.WORST_WORD
 OTHER_ROW = trim_bench.OTHER_ROW
 NEIGHBOUR_WORD = trim_bench.NEIGHBOUR_WORD
-BIT = BITS - 1
-COLUMN = column(BIT, WORD)
-FIRST_COLUMN = column(BIT, 0)
+FIRST_COLUMN = column(BITS - 1, 0)
 
 SWEEP_STEP_V = 0.01
 WORDLINE_STEP_V = 0.04
@@ -197,7 +195,7 @@ def timing_reads():
 def timing_pattern():
     # no sleep block here, so the first edge waits only for the bias preload
     pattern = Pattern(initial_content(), trim=0, start_ns=CODES_FIRST_NS)
-    for index, (row, code) in enumerate(timing_reads()):
+    for row, code in timing_reads():
         if code != pattern.trim:
             pattern.set_trim(code)
         pattern.cycle(read(row, WORD))
@@ -208,7 +206,7 @@ def timing_deck(pattern):
     lines = header_lines("model timing: SAE and the row 15 wordline of port a against the trim code", [
         "port logic, timer, row decoder, delay line and bias as in the top netlist, the array's load lumped",
         "a settling read, then rows 0 and 15 of word 3 at each code; benches/model.py takes both from the dummy row gate"])
-    lines += ["vdd vdd 0 {vdd}", "iref 0 iref dc 10u", f"riref iref 0 10meg",
+    lines += ["vdd vdd 0 {vdd}", "iref 0 iref dc 10u", "riref iref 0 10meg",
               f"ciref iref 0 {trim_bench.IREF_PIN_FF}f", "xbias iref vbn 0 twinport_bias", "cvbn vbn 0 20f"]
     for bit in range(3):
         lines += source(f"trim{bit}", [(time, "{vdd}" if (code >> bit) & 1 else "0")
@@ -242,7 +240,7 @@ def timing_deck(pattern):
         lines += [f"crsel_n{word} rsel_n{word} 0 13f", f"cwsel{word} wsel{word} 0 13f"]
     lines += [f".ic v(xrowdec.wl{row}_n)={{vdd}} v(wl{row})=0" for row in range(ROWS)]
     lines += [".ic v(xrowdec.dummy_n)={vdd} v(pre_n)={vdd} v(wlen)=0 v(wren)=0",
-              f".ic v(vbn)={0.5} v(iref)={0.5}"]
+              f".ic v(vbn)={BIAS_PRELOAD_V} v(iref)={BIAS_PRELOAD_V}"]
     saved = f"v(clka) v(xrowdec.dummy_n) v(dwl) v(wl{ROW}) v(sae)"
     lines += [".option klu method=gear reltol=1e-4", f".tran 10p {pattern.stop_ns:.1f}n 0 0.1n uic", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}", "run",
