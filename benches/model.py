@@ -12,8 +12,9 @@ the corner's VDD then steps TRIM up from code 0, two reads of row 15 word 3 on
 port A a code with port B writing the same row, paused after each code as the
 trim search is, and runs one code past the first pass. Prints split_error_pct
 over the first passing code and the kept code, both splits at each, the delay
-of each code and the fitted parameters. Every corner, one sample; about 1.5 CPU
-minutes of block runs and 6 to 7 of the whole-macro transient at ss.
+of each code and the fitted parameters. Every corner, one sample; 2.2 to 2.5 CPU
+minutes of block runs (the timing run 1.9 to 2.2) and 7.1 to 7.6 of the whole-macro
+transient at tt and ss on a shared machine.
 """
 
 import os
@@ -344,7 +345,7 @@ def transistor_read(folder):
     text = trim_bench.deck("model read: port A reads row 15 word 3 as TRIM steps up from code 0",
                            ["port B writes word 2 of the same row beside every judged read, at the corner's VDD",
                             "run by benches/model.py in ngspice -p, paused after each code and stopped one past the "
-                            "first pass", "every corner, one sample; 6 to 7 CPU minutes at ss"],
+                            "first pass", "every corner, one sample; 7 to 8 CPU minutes at tt and ss"],
                            pattern, "{vdd}", [], trim_bench.SEARCH_MAX_STEP)
     (folder / "read.sp").write_text(text)
     data_file = folder / "read.data"
