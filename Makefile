@@ -106,20 +106,26 @@ pictures: $(BUILD)/layout/twinport_array.gds layout/render.py
 crossings: logic layout
 	$(PYTHON) scripts/crossings.py $(BUILD)/crossings
 
+# the model bench at every corner, outside CI (signoff/model/twinport_model.toml), about
+# 10 CPU minutes a corner
+MODEL_CONFIG := signoff/model/twinport_model.toml
+MODEL_RUNS := $(BUILD)/signoff/twinport_model.sim
+.PHONY: model production-trim
+model: logic layout
+	signoff sim $(MODEL_CONFIG) model --corner tt,ss,ff,sf,fs
+
 # production trim at 1.08 V on 1000 model dies, from a model bench run and 40 sa_offset samples
 # at one corner; outside CI, about 10 CPU minutes, most of them the model bench's whole-macro read
 TRIM_CORNER ?= tt
-TRIM_RUNS := $(BUILD)/signoff/twinport.sim
-.PHONY: production-trim
 # the model bench exits 1 while its agreement row is missed, after its block runs have written
 # the parameters that the trim needs, so its status is left to the trim script, which fails
 # on a missing or garbled parameter file
 production-trim: logic layout
-	-signoff sim signoff/twinport.toml model --corner $(TRIM_CORNER) --at vdd=1.08
-	signoff sim signoff/twinport.toml sa_offset --corner $(TRIM_CORNER) --at vdd=1.08 --samples 40
+	-signoff sim $(MODEL_CONFIG) model --corner $(TRIM_CORNER) --at vdd=1.08
+	signoff sim $(MODEL_CONFIG) sa_offset --corner $(TRIM_CORNER) --at vdd=1.08 --samples 40
 	$(PYTHON) scripts/production_trim.py \
-		$(TRIM_RUNS).model/spec/model/$(TRIM_CORNER)_vdd_1.08/model_parameters.json \
-		$(TRIM_RUNS).sa_offset/spec/sa_offset
+		$(MODEL_RUNS).model/spec/model/$(TRIM_CORNER)_vdd_1.08/model_parameters.json \
+		$(MODEL_RUNS).sa_offset/spec/sa_offset
 
 clean:
 	rm -rf $(BUILD)
