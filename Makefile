@@ -127,5 +127,23 @@ production-trim: logic layout
 		$(MODEL_RUNS).model/spec/model/$(TRIM_CORNER)_vdd_1.08/model_parameters.json \
 		$(MODEL_RUNS).sa_offset/spec/sa_offset
 
+# datasheet plots from runs at tt, outside CI; the model bench at three supplies takes most
+# of its 35 CPU minutes
+SIM_RUNS := $(BUILD)/signoff/twinport.sim
+MODEL_TT := $(MODEL_RUNS).model/spec/model/tt_vdd
+.PHONY: datasheet-plots
+datasheet-plots: logic layout generated
+	signoff sim signoff/twinport.toml sense_codes --corner tt
+	signoff sim signoff/twinport.toml snm --corner tt
+	-signoff sim $(MODEL_CONFIG) model --corner tt --at vdd=1.08,1.2,1.32
+	signoff sim $(MODEL_CONFIG) sa_offset --corner tt --at vdd=1.08 --samples 40
+	$(PYTHON) scripts/production_trim.py $(MODEL_TT)_1.08/model_parameters.json \
+		$(MODEL_RUNS).sa_offset/spec/sa_offset > $(BUILD)/production_trim_tt.log
+	$(PYTHON) scripts/datasheet_plots.py --codes $(SIM_RUNS).sense_codes/spec/sense_codes/tt_vdd_1.08 \
+		--snm $(SIM_RUNS).snm/spec/snm/tt \
+		--model $(MODEL_TT)_1.08/model_parameters.json $(MODEL_TT)_1.2/model_parameters.json \
+		$(MODEL_TT)_1.32/model_parameters.json \
+		--offsets $(MODEL_RUNS).sa_offset/spec/sa_offset --trim $(BUILD)/production_trim_tt.log --out doc
+
 clean:
 	rm -rf $(BUILD)

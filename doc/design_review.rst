@@ -32,7 +32,8 @@ of the pending list, named in the last column.
      - breaks model agreement
      - The model is compared at the kept code and the code below, and it
        integrates the read current against bitline voltage.
-     - model bench, pending (not built)
+     - model bench, run outside CI by ``make model``; model_agreement is
+       pending
    * - R3
      - A weak or late IREF fires SAE after the wordline closed, and standby
        draws IREF.
@@ -56,7 +57,8 @@ of the pending list, named in the last column.
      - costs margin
      - A first pass at code 7, or none, fails trim, and the trim bench then
        exits non-zero with no timing figures.
-     - tests/test_trim.py
+     - tests/test_trim.py, tests/test_production.py (the reject bin of the
+       production trim on model dies)
    * - R6
      - The sense amplifier sees the dataline behind the mux, 25 to 90 mV
        behind the bitline.
@@ -69,8 +71,8 @@ of the pending list, named in the last column.
        five.
      - costs margin
      - Bitline to SAE is budgeted at 0.2 ns and the trim step at 20 to 40 ps.
-     - delay line runs in the design notes; the model bench's delay per code
-       is pending
+     - sense_codes bench (sense_step_least, sense_step_most) at every
+       corner; the model bench prints the delay per code (``make model``)
    * - R8
      - Standby cannot meet 3 nA per bit with the periphery powered.
      - breaks standby
