@@ -133,8 +133,9 @@ SIM_RUNS := $(BUILD)/signoff/twinport.sim
 MODEL_TT := $(MODEL_RUNS).model/spec/model/tt_vdd
 .PHONY: datasheet-plots
 datasheet-plots: logic layout generated
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	signoff sim signoff/twinport.toml sense_codes --corner tt
-	signoff sim signoff/twinport.toml snm --corner tt
+	signoff sim signoff/twinport.toml snm --corner tt --samples 0
 	-signoff sim $(MODEL_CONFIG) model --corner tt --at vdd=1.08,1.2,1.32
 	signoff sim $(MODEL_CONFIG) sa_offset --corner tt --at vdd=1.08 --samples 40
 	$(PYTHON) scripts/production_trim.py $(MODEL_TT)_1.08/model_parameters.json \

@@ -166,4 +166,72 @@ pattern that includes simultaneous same-row access from both ports at each
 code, and keeps the first passing code plus one step. A die whose first pass
 is at code 7, or that never passes, fails trim. On transistors this is the
 trim bench, which runs a short pattern on the worst row and column. On model
-dies, ``make production-trim`` runs a march C- on both ports at once.
+dies, ``make production-trim`` runs a march C- on both ports at once, each
+die with its own drawn offsets for its eight amplifiers. At tt and 1.08 V,
+with an offset sigma of 6.92 mV from 40 sa_offset samples, 580 of 1000 model
+dies keep code 3 and 420 keep code 4, none fails, and the yield is 100%
+(``make datasheet-plots``, 2026-12-23). The trim bench keeps code 1 on the
+transistors of a die with no offset at every corner.
+
+.. image:: datasheet_histogram.png
+   :alt: kept trim code of 1000 model dies at tt, 1.08 V
+
+Model
+-----
+
+The read model (``twinport/model.py``) integrates the bitline from VDD as
+dV_BL/dt = -Iread(V_BL, V_WL(t)) / C_BL, and lets the amplifier gate follow
+the bitline through the mux time constant. The split at SAE is taken at
+t_SAE(code), and one read fails with probability P = Phi(-dV(t_SAE) /
+sigma_os), with sigma_os the amplifier's offset sigma. Every parameter comes
+from a block run at the same corner and supply: Iread from a DC sweep of one
+cell with both wordlines high, C_BL and the mux time constant from the
+extracted column behind its precharge, mux and amplifier, t_SAE and the
+wordline waveform from port A's logic, timer, row decoder, delay line and
+bias, and sigma_os from 40 samples of the sa_offset bench. The model bench
+(``make model``) compares the model with its own whole-macro read at the
+kept code and the code below. It runs outside CI, since it costs about 10
+CPU minutes a corner.
+
+The model trails the transistors at the codes that the trim keeps today,
+where the split is small. At tt it gave 60.3% at 1.08 V, 45.3% at 1.2 V and
+28.8% at 1.32 V (``make datasheet-plots``, 2026-12-23), and 100.1% at ss and
+1.08 V in an earlier run, so model_agreement (15% or less) is open. The model therefore gives a lower
+split than a real die, and the histogram above keeps later codes than the
+trim bench does.
+
+.. image:: datasheet_failure.png
+   :alt: read failure probability against trim code and supply, model, tt
+
+Characterisation
+----------------
+
+Every row of the sign-off, with its worst figure over the corners that it
+names, the margin to its limit and where its figure comes from. The whole
+macro runs as transistors, with the drawn array's extraction in place of its
+schematic and the other blocks as schematics with estimated wire loads.
+
+.. include:: datasheet_rows.rst
+
+The rows that are missed stay on the list of open items (``signoff/pending``)
+with their figures and causes, and the design notes give the attempts made
+on each:
+
+- split_balance at tt (0.711 against 0.95). The four read paths of the array
+  match within 0.7%, but port A's judged read follows a read of the other
+  value, while the other port's wordline timing on the same row follows that
+  port's own history.
+- split_over_offset_sigma (0.14 at ss against 6). A die with no amplifier
+  offset reads right at code 0 at every corner, because the amplifier
+  resolves the split that forms while it decides, so the trim keeps code 1,
+  where the split at SAE is 0.75 mV at ss. The goal is met at ff (6.6).
+- model_agreement, above.
+
+.. image:: datasheet_split.png
+   :alt: split at the amplifier gates against time for each code, tt, 1.08 V
+
+.. image:: datasheet_butterfly.png
+   :alt: read butterfly of one cell with both wordlines high, tt
+
+.. image:: twinport_array_layout.png
+   :alt: layout of the 16 x 16 array

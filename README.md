@@ -35,42 +35,42 @@ kit's standard cells by Yosys and simulated as their transistors.
 
 The array is drawn (`layout/twinport_array.py`) and every bench of
 `signoff/twinport.toml` simulates its extraction in place of the schematic
-array; the other blocks are schematics with estimated wire loads. The model
-and the port logic's bench and flow are not built yet. Every figure is from
-the CI run of `make check` on a clean clone of commit f81a168 (2026-12-23),
-unless stated. It took 51.3 minutes on 8 cores, over the 45 minutes aimed
-at, and ended SIGNOFF PASS for `signoff/twinport_array.toml` and SIGNOFF
-FAIL for `signoff/twinport.toml`: every failing item was on
-`signoff/pending` except the leakage bench at ff, which stopped on a
-too-small time step at the reference pin during the wake, so its four rows
-at ff had no value and the footer fault could not be judged. Commit 336b1c1
-runs that bench at a 1 ns maximum step, which a `signoff sim` run at ff
-passed; the whole CI has not been run again on it.
+array; the other blocks are schematics with estimated wire loads. Every
+figure is from the CI run of `make check` on a clean clone of commit 109f79a
+(2026-12-23), unless stated. That run passed: SIGNOFF OPEN for
+`signoff/twinport.toml`, with every missed row on `signoff/pending`, and
+SIGNOFF PASS for `signoff/twinport_array.toml`. It took 47.2 minutes on 8
+cores, over the 45 minutes aimed at: 0.5 minutes of build and unit tests,
+40.8 of benches, 4.9 for the planted faults (the leakage run at ff with the
+footer fault, after the benches) and 1.0 for the array. The datasheet
+(`doc/datasheet.rst`) gives the macro's use and its full table of rows.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| function_typical | 0 wrong bits | 0 of 60 | tt | extracted array |
-| function_corners | 0 wrong bits | 0 of 60 at every corner | all five | extracted array |
-| read_access, after trim | 5 ns or less | 2.09 ns (ss), 0.91 ns (ff) | all five | extracted array |
-| split_balance | 0.95 or more | 0.603, missed | tt | extracted array |
-| split_over_offset_sigma | 6 or more | -0.09, missed | all five, 40 samples | extracted array |
+| function_typical, function_corners | 0 wrong bits | 0 of 60 at every corner | all five | extracted array |
+| read_access, after trim | 5 ns or less | 1.977 ns (ss), 0.904 ns (ff) | all five | extracted array |
+| split_balance | 0.95 or more | 0.711, missed | tt | extracted array |
+| split_over_offset_sigma | 6 or more | 0.136 (ss), missed; 6.57 at ff | all five, 40 samples | extracted array |
 | read_snm_4sigma, both wordlines high | 30 mV or more | 83.4 mV | all five, 100 samples | schematic |
 | write_margin_4sigma, other wordline high | 100 mV or more | 201.7 mV | all five, 100 samples | schematic |
-| standby_leakage | 3 nA per bit or less | not measured at ff: the leakage run stopped on a too-small time step in the wake; 2.20 nA per bit in a `signoff sim` run at a 1 ns step, 2026-12-23 | ff, 85 C, 1.32 V | extracted array |
-| power, both ports at 100 MHz | 0.6 mW or less | 0.444 mW | tt | extracted array |
+| standby_leakage | 3 nA per bit or less | 2.24 nA | ff, 85 C, 1.32 V | extracted array |
+| power, both ports at 100 MHz | 0.6 mW or less | 0.450 mW | tt | extracted array |
 | low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | 0, met | tt | extracted array |
-| model_agreement, logic and flow rows | | not built | | |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Verilator and Icarus |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns or more | 0, 0.152 ns, 0.043 ns | slow and fast, 5% derate | stock OpenROAD flow |
+| model_agreement | 15% or less | not in CI; 45.3% at tt and 100.1% at ss in `signoff sim` runs of the model bench (commit af6c6cf), missed | | model against its own whole-macro read |
 
-The trim no longer trims a die without amplifier offset: at every corner
-the trim bench's search reads right at code 0 and keeps code 1, because the
-larger amplifier resolves the split that forms while it decides. At ss, sf
-and fs SAE at code 1 comes before the bitlines have split (-0.49 to
--0.24 mV at SAE), and the reads are still right. The amplifier's offset
-sigma is now 6.1 to 11.1 mV (from 13.6 to 22.6 mV), but the goal
-split_over_offset_sigma stays below 0. split_balance is missed because the
-judged reads of the two ports come after different cycles, which moves the
-wordline against SAE, and not because of the array, whose four read paths
-match within 0.7%. The design notes give the causes and the attempts.
+A die with no amplifier offset reads right at code 0 at every corner,
+because the amplifier resolves the split that forms while it decides, so the
+trim keeps code 1. At ss SAE at code 1 comes with 0.75 mV of split, and the
+reads are still right. The goal split_over_offset_sigma is met at ff alone,
+and three attempts and the analysis in the design notes show it out of reach
+at ss with a trim that keeps the first pass plus one step. split_balance is
+missed because the judged reads of the two ports come after different
+cycles, which moves the wordline against SAE, and not because of the array,
+whose four read paths match within 0.7%. The model trails the transistors at
+the small splits of code 1, and its bench runs outside CI (`make model`)
+because its 10 CPU minutes a corner do not fit in the CI's time.
 
 The drawn array (`signoff/twinport_array.toml`, extracted):
 
@@ -86,35 +86,35 @@ The project adds rows of its own:
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
 | function_bits_checked | 48 or more | 60 | tt |
-| iref_ramp, reads while IREF ramps from 0 to 10 uA | 0 wrong bits | 0 of 80 | tt |
+| iref_ramp, reads while IREF ramps from 0 to 10 uA | 0 wrong bits | 0 | tt |
 | iref_sae_once, SAE once a read and never on a write | 0 cycles | 0 | tt |
-| coupling_errors, port B writing beside port A's read | 0 wrong bits | 0 at tt and ff, 26 at ss, missed | all five |
-| wordline_precharge_gap, wordline shut to precharge on | 0 ps or more | 40.9 ps (ff) | all five |
-| sense_code0_early, split when code 0 fires, 1.08 V | 10 mV or less | 0 mV (-0.2 to 0.0) | all five |
-| sense_step_most, longest step between codes, 1.08 V | 40 ps or less | 36.0 ps | all five |
-| sense_step_least, shortest step between codes, 1.08 V | 20 ps or more | -0.2 ps (ss), missed | all five |
-| power_reads, reads during the power run | 0 wrong bits | 0 of 40 | tt |
-| standby_settled, drift of the standby current | 5% or less | not measured in the CI run (see standby_leakage); 3.3% in the same `signoff sim` run | ff |
-| wake_wordline, highest wordline during wake | 100 mV or less | not measured at ff in the CI run; 13.0 mV at ff in the same `signoff sim` run | all five |
-| wake_retention, cells off their rail after wake | 0 | 0 at tt, ss, sf and fs; at ff as for wake_wordline, 0 | all five |
-| wordline_order_lead, WLEN after the new row | 0 ps or more | 199 ps (ff) | all five |
-| wordline_order_glitch, old wordline during the next access | 100 mV or less | 0.39 mV | all five |
+| coupling_errors, port B writing beside port A's read | 0 wrong bits | 0 | all five |
+| wordline_precharge_gap, wordline shut to precharge on | 0 ps or more | 40.8 ps (ff) | all five |
+| sense_code0_early, split when code 0 fires, 1.08 V | 10 mV or less | 4.2 mV (ff) | all five |
+| sense_step_least, shortest step between codes, 1.08 V | 20 ps or more | 20.7 ps (ff) | all five |
+| sense_step_most, longest step between codes, 1.08 V | 40 ps or less | 39.2 ps (ss) | all five |
+| power_reads, reads during the power run | 0 wrong bits | 0 | tt |
+| standby_settled, drift of the standby current | 5% or less | 3.73% | ff |
+| wake_wordline, highest wordline during wake | 100 mV or less | 13.5 mV (ff) | all five |
+| wake_retention, cells off their rail after wake | 0 | 0 | all five |
+| wordline_order_lead, WLEN after the new row | 0 ps or more | 209 ps (ff) | all five |
+| wordline_order_glitch, old wordline during the next access | 100 mV or less | 0.38 mV | all five |
+| flow_row_order, go against the last access output, clock tree included | 0 ps or more of slack on 60 ps | 43.1 ps | slow and fast |
 
 The open items are in `signoff/pending`, and every CI run prints them.
 
-CPU time of one run of each bench in the CI run of commit f81a168, with eight
-runs sharing the machine. The whole CI run took 51.3 minutes on 8 cores:
+CPU time of one run of each bench in the CI run of commit 109f79a, with eight
+runs sharing the machine:
 
 | Bench | CPU minutes |
 |---|---|
-| trim, search, read and coupling | 4.2 to 6.5, 7.2 to 9.0 and 16.3 to 18.3 |
-| function | 12.8 (13.0 at ss), `signoff sim` runs of 2026-12-23 |
-| sense_codes | 2.6 to 3.8, hand runs of the same slice |
-| iref_ramp | 8.1, `signoff sim` run of 2026-12-23 |
-| power | 4.9, `signoff sim` run of 2026-12-23 |
-| leakage | 3.4 to 3.6, `signoff sim` runs of 2026-12-23 |
+| trim, search, read and coupling | 4.4 to 5.3, 6.5 to 8.6 and 13.9 to 16.6 |
+| function | 13 to 14.5 minutes of wall time a corner, from its run folders |
+| sense_codes | 3 to 4 minutes of wall time a corner, from its run folders |
+| leakage | 4.9 minutes of wall time alone (the footer fault's run at ff) |
+| power, iref_ramp | 4.9 and 8.1, `signoff sim` runs of 2026-12-23 |
 | wordline_order | 0.7 to 0.8 |
-| array_paths | about 1 a corner |
+| flow, logic | about 1.5 and 0.1 (`make flow`, `make logic-test`) |
 | sa_offset, snm, write_margin | 0.05, 0.01 and 0.02 a sample |
 
 ## Running it
@@ -130,8 +130,23 @@ sign-off of every configuration in `signoff/`):
     make check
 
 Both install the Python packages they need (`requirements.txt`) and need
-ngspice, Yosys, KLayout, Magic, netgen, `signoff` and the IHP SG13G2 kit
-under `$PDK_ROOT`.
+ngspice, Yosys, KLayout, Magic, netgen, Verilator, Icarus Verilog, OpenROAD,
+`signoff`, the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts
+under `$FLOW_HOME`.
+
+The port logic's testbench and reset test, and its run through the stock
+OpenROAD flow:
+
+    make logic-test
+    make flow
+
+Outside CI, the model bench at every corner (about 10 CPU minutes a corner),
+the production trim on 1000 model dies at one corner, and the datasheet's
+plots:
+
+    make model
+    make production-trim TRIM_CORNER=tt
+    make datasheet-plots
 
 The drawn array is built by `make layout` (build/layout/twinport_array.gds),
 and `make pictures` renders the two layout plots in `doc/` from it. The
@@ -161,8 +176,8 @@ its reason.
 | `rtl/` | port logic |
 | `flow/` | the port logic's configuration, constraints and timing report for the stock OpenROAD flow, run by `scripts/flow.py` |
 | `benches/` | ngspice decks and their post scripts; the whole-macro decks are generated by `scripts/make_benches.py` |
-| `twinport/` | measurement code: patterns, read-back, SNM, trim search, flow reports |
+| `twinport/` | measurement code (patterns, read-back, SNM, trim search, flow reports), the read model and the production trim on model dies |
 | `layout/` | the bitcell array drawn from the kit's PCells, and the script that renders its plots |
-| `tests/` | unit tests of the measurement code, and planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, locked limits and the open items |
-| `doc/` | design review, design notes and layout plots |
+| `tests/` | unit tests, the port logic's testbench and reset test in `tests/logic/`, and planted faults in `tests/faults/` |
+| `signoff/` | sign-off configuration, locked limits and the open items; the model bench's configuration outside CI in `signoff/model/` |
+| `doc/` | datasheet (its row table and plots are generated by `scripts/datasheet_rows.py` and `scripts/datasheet_plots.py`), design review, design notes and layout plots |
