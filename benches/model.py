@@ -30,7 +30,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trim as trim_bench  # noqa: E402
 from twinport.benches import CODES_FIRST_NS, initial_content  # noqa: E402
-from twinport.model import ModelError, ReadCurrent, ReadPath, Wordline, save, split_error_pct, weaker  # noqa: E402
+from twinport.model import (ModelError, NodeCurrent, ReadCurrent, ReadPath, Wordline, save,  # noqa: E402
+                            split_error_pct, weaker)
 from twinport.pattern import (BIAS_PRELOAD_V, BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column,  # noqa: E402
                               port_stimulus, preload, read, source, write)
 from twinport.read_timing import read_timing, stale_rows  # noqa: E402
@@ -124,6 +125,46 @@ def read_currents(folder, supply):
     sides = [ReadCurrent(bitline[:points], wordline, table[name].reshape(shape))
              for name in ("i(vmeas_q)", "i(vmeas_qb)")]
     return sides
+
+
+# charge of the storage node
+
+# the cell's wordlines start NODE_LEAD_S into the transient, at the level they hold at the table's start
+NODE_LEAD_S = 0.1e-9
+NODE_STEP_S = 1e-12
+
+
+def node_deck(supply, wordline, side):
+    """One cell holding 0 on the read side, both wordlines following VWL(t), all four lines held at VDD."""
+    read_line, other_line = ("bl_a", "blb_a") if side == 0 else ("blb_a", "bl_a")
+    low, high = ("q", "qb") if side == 0 else ("qb", "q")
+    points = " ".join(f"{(time - wordline.time_s[0] + NODE_LEAD_S) * 1e9:.4f}n {volts:.5f}"
+                      for time, volts in zip(wordline.time_s, wordline.volts))
+    stop = wordline.time_s[-1] - wordline.time_s[0] + NODE_LEAD_S
+    lines = header_lines("model node: current of the read line while the wordline rises, one cell", [
+        f"the cell holds 0 on {low}; {read_line} is read and {other_line} is the other line of the pair",
+        "both wordlines follow row 15's wordline from the timing run; benches/model.py takes Inode(t)"])
+    lines += ["vdd vdd 0 {vdd}", f"vwl wl 0 pwl(0 {wordline.volts[0]:.5f} {points})",
+              f"vread vdd {read_line} dc 0", f"vother vdd {other_line} dc 0",
+              "xcell wl wl bl_a blb_a vdd vdd vdd 0 0 twinport_bitcell",
+              f".nodeset v(xcell.{low})=0 v(xcell.{high})={{vdd}}",
+              ".option klu method=gear reltol=1e-4",
+              f".tran {NODE_STEP_S * 1e12:g}p {stop * 1e9:.4f}n 0 {NODE_STEP_S * 1e12:g}p", ".control",
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              "wrdata node.data v(wl) i(vread) i(vother)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def node_current(folder, supply, wordline, cell, side):
+    """Inode on the wordline's time grid: the read line's current beyond Iread(VDD, VWL), less the other line's."""
+    run_ngspice(folder, "node", node_deck(supply, wordline, side))
+    waves = load_wrdata(folder / "node.data", ["v(wl)", "i(vread)", "i(vother)"])
+    time = waves["time"] + wordline.time_s[0] - NODE_LEAD_S
+    if time[-1] < wordline.time_s[-1] - NODE_STEP_S:
+        raise WaveformError(f"the node transient ended {(wordline.time_s[-1] - time[-1]) * 1e12:.1f} ps short")
+    steady = np.array([cell(supply, level) for level in waves["v(wl)"]])
+    excess = waves["i(vread)"] - steady - waves["i(vother)"]
+    return NodeCurrent(wordline.time_s, np.interp(wordline.time_s, time, excess))
 
 
 # bitline load
@@ -413,7 +454,10 @@ def run(folder, supply):
     # the larger load splits last, and its own lag goes with it
     capacitance, lag = max(loads)
     sense_s, wordline = sense_timing(folder, supply)
-    path = ReadPath(supply, cell, capacitance, lag, wordline, sense_s)
+    node = node_current(folder, supply, wordline, cell, 0 if cell is sides[0] else 1)
+    print(f"model: the read line gives {node.charge() * 1e15:.3f} fC beyond the steady read current "
+          f"while the wordline rises", file=sys.stderr)
+    path = ReadPath(supply, cell, capacitance, lag, wordline, sense_s, node_current=node)
     save(path, folder / "model_parameters.json")
     print(f"model: Iread {sides[0].full(supply) * 1e6:.2f} uA (q side), {sides[1].full(supply) * 1e6:.2f} uA "
           f"(qb side); CBL {loads[0][0] * 1e15:.2f} fF (bl), {loads[1][0] * 1e15:.2f} fF (blb); "
@@ -428,6 +472,7 @@ def run(folder, supply):
     print(f"read_current_ua = {current * 1e6:.3f}")
     print(f"bitline_ff = {capacitance * 1e15:.3f}")
     print(f"mux_lag_ps = {lag * 1e12:.2f}")
+    print(f"node_charge_fc = {node.charge() * 1e15:.4f}")
 
     try:
         kept, transistor = transistor_read(folder)

@@ -10,12 +10,14 @@ split_mv, split_balance and pattern_errors. A failed trim prints none of them
 and exits with 1. A third transient, at the same VDD and code, has port B
 write the inverse word into port A's read column while port A reads, with
 port B's bitline fall swept across port A's sensing window as the read
-transient measured it, and prints coupling_errors and coupling_split_mv.
+transient measured it, and prints coupling_errors and coupling_split_mv;
+its seven delays are dealt out to three transients run side by side.
 Every corner, one sample each. CPU with code 0 passing is 5 minutes for the
 search and 7 for the read at tt, 5 and 8 at ss, and each further code adds
-about 4.5 minutes to the search at ss. The coupling transient takes 15 CPU
+about 4.5 minutes to the search at ss. The coupling in one transient took 15 CPU
 minutes at tt and 16 at ss, which brought the whole bench at ss to 35
-minutes on a shared machine.
+minutes on a shared machine; in three side by side, it takes the wall time
+of the longest.
 """
 
 import os
@@ -61,6 +63,11 @@ IREF_PIN_FF = 1000
 # step after its SAE, in quarters of that window, so five of the seven land inside it; with
 # the five inside alone, the falls at ss came early enough to miss the late half
 COUPLING_STEPS = range(-1, 6)
+
+# the seven delays in one transient took 15 CPU minutes at tt and made the trim at the last
+# corners the end of the CI run; dealt out to three transients run side by side (each with
+# its own power-up), the coupling takes the wall time of its longest, three delays
+COUPLING_RUNS = 3
 
 
 def content(value):
@@ -360,7 +367,12 @@ def coupling_probes(cells):
     return names
 
 
-def simulate_coupling(folder, code, delays):
+def coupling_groups(delays):
+    """The delays dealt out to COUPLING_RUNS transients, each run beside the others."""
+    return [delays[index::COUPLING_RUNS] for index in range(COUPLING_RUNS) if delays[index::COUPLING_RUNS]]
+
+
+def coupling_deck(folder, name, code, delays):
     pattern, coupled = coupling_pattern(code, delays)
     check_pattern(pattern)
     cells = {}
@@ -369,27 +381,47 @@ def simulate_coupling(folder, code, delays):
             cells[f"r{row}c{column(bit, word)}"] = node
     names = coupling_probes(cells)
     vectors = " ".join(f"v({name})" for name in names)
-    data = "coupling.data"
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"save {vectors}", "run", f"wrdata {data} {vectors}", ".endc"]
+               f"save {vectors}", "run", f"wrdata {name}.data {vectors}", ".endc"]
     text = deck(f"trim coupling: port A reads while port B writes the inverse in the same column, code {code}",
                 ["port B's edge delayed so its bitline fall crosses port A's sensing window, both values",
-                 "benches/trim.py prints coupling_errors and coupling_split_mv",
-                 "every corner, one sample; 15 CPU minutes at tt, 16 at ss"], pattern, "{vdd}", control)
-    (folder / "coupling.sp").write_text(text)
-    (folder / data).unlink(missing_ok=True)
+                 "delays of port B's edge (ns): " + " ".join(f"{delay:.3f}" for delay in delays),
+                 f"one of {COUPLING_RUNS} such transients, which benches/trim.py runs side by side and",
+                 "judges together, printing coupling_errors and coupling_split_mv",
+                 "every corner, one sample; 5 to 6 CPU minutes at tt for three delays"], pattern, "{vdd}", control)
+    (folder / f"{name}.sp").write_text(text)
+    (folder / f"{name}.data").unlink(missing_ok=True)
+    return pattern, coupled, names, cells
+
+
+def simulate_coupling(folder, code, delays):
+    """Each group of delays in a transient of its own, all run at once; their patterns, judged reads and waves."""
+    runs = []
+    for index, group in enumerate(coupling_groups(delays), start=1):
+        name = f"coupling_{index}"
+        runs.append((name, *coupling_deck(folder, name, code, group)))
     before = cpu_minutes()
-    with open(folder / "coupling.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "coupling.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    print(f"coupling: {cpu_minutes() - before:.1f} CPU minutes", file=sys.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on coupling.sp (exit {result.returncode}), see coupling.log")
-    loaded = load_wrdata(folder / data, [f"v({name})" for name in names])
-    waves = {"time": loaded["time"]} | {name.removeprefix("xmacro."): loaded[f"v({name})"] for name in names}
-    waves |= {label: loaded[f"v({node})"] for label, node in cells.items()}
-    check_reached(waves, pattern.stop_ns, "coupling")
-    return pattern, coupled, waves
+    sessions = []
+    for name, *_ in runs:
+        log = open(folder / f"{name}.log", "w")
+        sessions.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                                     stderr=subprocess.STDOUT)))
+    failed = []
+    for name, log, session in sessions:
+        if session.wait() != 0:
+            failed.append(f"{name}.sp (exit {session.returncode}, see {name}.log)")
+        log.close()
+    print(f"coupling: {cpu_minutes() - before:.1f} CPU minutes in {len(runs)} transients", file=sys.stderr)
+    if failed:
+        raise RuntimeError("ngspice failed on " + ", ".join(failed))
+    results = []
+    for name, pattern, coupled, names, cells in runs:
+        loaded = load_wrdata(folder / f"{name}.data", [f"v({probe})" for probe in names])
+        waves = {"time": loaded["time"]} | {probe.removeprefix("xmacro."): loaded[f"v({probe})"] for probe in names}
+        waves |= {label: loaded[f"v({node})"] for label, node in cells.items()}
+        check_reached(waves, pattern.stop_ns, name)
+        results.append((pattern, coupled, waves))
+    return results
 
 
 def coupled_read(waves, access, delay, supply):
@@ -416,20 +448,21 @@ def wrong_writes(pattern, waves, supply):
 
 def coupling(folder, code, delays, supply):
     print("coupling delays of port B (ns): " + " ".join(f"{delay:.3f}" for delay in delays), file=sys.stderr)
-    pattern, coupled, waves = simulate_coupling(folder, code, delays)
-    check_awake(waves, [edge for edge, _, _ in pattern.cycles], supply)
-    wrong_reads = misses(waves, pattern.reads, supply)
-    wrong_cells = wrong_writes(pattern, waves, supply)
-
     halves, least = set(), float("inf")
-    for delay, access in coupled:
-        fall, release, sense, split = coupled_read(waves, access, delay, supply)
-        least = min(least, split)
-        if release <= fall <= sense:
-            halves.add((access.row, fall >= (release + sense) / 2))
-        print(f"coupling delay {delay:.3f} ns, word {access.value:#x}: B's bitline fall {fall * 1e9:.3f} ns, "
-              f"A's precharge release {release * 1e9:.3f} ns, SAE {sense * 1e9:.3f} ns, "
-              f"least split {split * 1e3:.1f} mV", file=sys.stderr)
+    wrong_reads, wrong_cells, all_coupled = [], [], []
+    for pattern, coupled, waves in simulate_coupling(folder, code, delays):
+        check_awake(waves, [edge for edge, _, _ in pattern.cycles], supply)
+        wrong_reads += misses(waves, pattern.reads, supply)
+        wrong_cells += wrong_writes(pattern, waves, supply)
+        all_coupled += coupled
+        for delay, access in coupled:
+            fall, release, sense, split = coupled_read(waves, access, delay, supply)
+            least = min(least, split)
+            if release <= fall <= sense:
+                halves.add((access.row, fall >= (release + sense) / 2))
+            print(f"coupling delay {delay:.3f} ns, word {access.value:#x}: B's bitline fall {fall * 1e9:.3f} ns, "
+                  f"A's precharge release {release * 1e9:.3f} ns, SAE {sense * 1e9:.3f} ns, "
+                  f"least split {split * 1e3:.1f} mV", file=sys.stderr)
     for access, bit, expected, level in wrong_reads:
         print(f"coupling: port {access.port} read row {access.row} word {access.word} at {access.edge_ns:g} ns, "
               f"bit {bit} at {level:.3f} V for {expected}", file=sys.stderr)
@@ -439,7 +472,7 @@ def coupling(folder, code, delays, supply):
     # a sweep that missed part of the window has not tested the case, so it can show
     # wrong bits but cannot show that there are none
     errors = len(wrong_reads) + len(wrong_cells)
-    missed = [row for row in sorted({access.row for _, access in coupled})
+    missed = [row for row in sorted({access.row for _, access in all_coupled})
               if {(row, False), (row, True)} - halves]
     for row in missed:
         print(f"port B's bitline fall did not land in both halves of port A's window on the reads of row {row}",

@@ -180,7 +180,8 @@ Model
 -----
 
 The read model (``twinport/model.py``) integrates the bitline from VDD as
-dV_BL/dt = -Iread(V_BL, V_WL(t)) / C_BL, and lets the amplifier gate follow
+dV_BL/dt = -(Iread(V_BL, V_WL(t)) + Inode(t)) / C_BL, where Inode is the
+charge that lifts the cell's 0 node as the wordline rises, and lets the amplifier gate follow
 the bitline through the mux time constant. The split at SAE is taken at
 t_SAE(code), and one read fails with probability P = Phi(-dV(t_SAE) /
 sigma_os), with sigma_os the amplifier's offset sigma. Every parameter comes
@@ -195,8 +196,12 @@ CPU minutes a corner.
 
 The model trails the transistors at the codes that the trim keeps today,
 where the split is small. At tt it gave 60.3% at 1.08 V, 45.3% at 1.2 V and
-28.8% at 1.32 V (``make datasheet-plots``, 2026-12-23), and 100.1% at ss and
-1.08 V in an earlier run, so model_agreement (15% or less) is open. The model therefore gives a lower
+28.8% at 1.32 V (``make datasheet-plots``, 2026-12-23, before the Inode term),
+and 100.1% at ss and 1.08 V in an earlier run. With the Inode term it gave
+46.1% at tt and 1.2 V (``signoff sim`` of the model bench, 2026-12-23), so
+model_agreement (15% or less) is open after three recorded attempts. The plots
+and the histogram of this datasheet were made before the Inode term, which
+moved the model's split at tt by less than 0.2 mV. The model therefore gives a lower
 split than a real die, and the histogram above keeps later codes than the
 trim bench does.
 

@@ -1121,3 +1121,75 @@ constrained to 1 ns from the clock pin. With the read access at 1.98 ns at
 ss, the access stays inside 5 ns. The routed logic has no violations, 0.151
 ns of setup and 0.043 ns of hold slack, and 43.1 ps of slack on the order of
 go (``signoff sim`` of the flow bench, 2026-12-23).
+
+Model against the transistors
+-----------------------------
+
+The model bench (``make model``) fits the model of the bitline split from
+block runs and compares its split at SAE with a whole-macro read of its own at
+the first passing code and the kept code. model_agreement asks for 15% or
+less at every corner. Each attempt below is a change and its ``signoff sim``
+run of the model bench at tt, 1.2 V, on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model split, codes 0 and 1 (mV)
+     - Transistor split (mV)
+     - split_error_pct
+   * - 1: the dummy wordline as the model's wordline
+     - 14.97 and 43.85
+     - 9.46 and 34.38
+     - 58.2
+   * - 2: row 15's own driver, the array's load lumped on it (commit af6c6cf)
+     - 5.18 and 22.33
+     - 9.46 and 34.38
+     - 45.3
+   * - 3: Inode(t), the charge that lifts the cell's 0 node as the wordline rises
+     - 5.10 and 22.47
+     - 9.46 and 34.38
+     - 46.1
+
+With the dummy wordline the model runs ahead, since the dummy reaches half
+supply 60 ps after its gate against 76 ps for row 15. With row 15's own
+wordline it trails. The third attempt tested the likely cause named after
+the second: a transient of one cell under row 15's wordline, with its lines
+held at VDD, shows that the read line gives 0.118 fC beyond the steady read
+current while the wordline rises, less than 4 mV on the 31.9 fF of the line,
+mux and amplifier input, and with it the split moved by less than 0.2 mV. The term is kept, since it is part of the read, but it
+is not the cause. What remains: the block run's SAE comes 2 to 9 ps before the
+macro's (105.9 and 135.3 ps after the dummy row gate, against 107.9 to 113.1
+and 139.9 to 144.1 ps in the macro), and between codes 0 and 1 the macro's
+split grows by 24.9 mV in about 31 ps against the model's 17.4 mV in 29.4 ps,
+so the model's line discharges about a quarter slower than the macro's. At the
+kept code the split is 0 to 35 mV, and at ss it is below 1 mV (model 0.00 and
+0.18 mV against -0.05 and 0.83 mV, 100.1%), where any error of a few tenths of
+a millivolt is tens of percent of the figure. model_agreement stays in the
+pending list with these three attempts.
+
+Time of the CI run
+------------------
+
+The CI run of commit 109f79a took 47.2 minutes on 8 cores against the 45
+aimed at. The sign-off started the trim at tt, ss and ff beside the five
+function runs, and the trim at sf and fs only when a function run ended,
+about 14 minutes in, so those two trims (25 to 30 CPU minutes each, half of
+it the coupling transient) ended the bench stage at 40.8 minutes. The
+leakage run at ff with the footer fault then took 4.9 minutes alone, after
+the benches.
+
+Two changes, each with a ``signoff sim`` run at one corner, 2026-12-23:
+
+- The trim bench deals the seven delays of its coupling sweep out to three
+  transients run side by side, each with its own power-up. At tt they took
+  17.7 CPU minutes against 15 for one transient, and the whole trim at tt
+  18 minutes of wall time with the 0.95 V run beside it; every figure of
+  the trim at tt is as before (code 1, read_access 1.2424 ns, split 31.19 mV,
+  split_balance 0.7113, 0 coupling errors, coupling split 28.26 mV).
+- The leakage bench holds its 1 ns step only from 20 ns before the wake to
+  the end, through a comb of breakpoints, and takes up to 10 ns in standby.
+  At ff it took 1.8 CPU minutes against 3.5, with the same figures (2.235 nA
+  a bit, 3.74% drift, 13.47 mV on the wordlines at wake, 0 cells off their
+  rail), and with the footer fault applied it ran through and missed
+  standby_leakage with 4.10 nA a bit.

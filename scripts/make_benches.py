@@ -87,6 +87,9 @@ def iref_ramp_deck():
         iref_pattern(), "iref_ramp", iref=IREF_RAMP, bias=0, reltol="1e-4", timing=True)
 
 
+COMB_LEAD_NS = 20
+
+
 def leakage_deck():
     pattern = leakage_pattern()
     (first, middle), (_, last) = LEAKAGE_WINDOWS_NS
@@ -109,9 +112,15 @@ def leakage_deck():
     saved = " ".join(["v(vdd)", "v(xmacro.rst_n_int)", "v(xmacro.clamp)"] + wordlines + [f"v({c})" for c in cells])
     # at 1e-3 the run stopped on a too-small time step at the reference pin as the macro woke at ss
     # with the extracted array it stopped there at ff with a 10 ns maximum step, and at 2 ns once the
-    # header was doubled (CI run of commit f81a168); it runs through at 1 ns
+    # header was doubled (CI run of commit f81a168); it runs through at 1 ns. A 1 ns step over the
+    # whole standby cost 3.5 CPU minutes at ff, so the standby runs at up to 10 ns and a comb of
+    # breakpoints holds the step to 1 ns from COMB_LEAD_NS before the wake to the end
+    wake = pattern.sleep_windows[0][1]
+    comb = " ".join(f"{t:g}n 0" for t in range(int(wake - COMB_LEAD_NS), int(pattern.stop_ns) + 1))
+    lines += ["", "* no current: its corners are breakpoints that hold the step to 1 ns around the wake",
+              f"vcomb comb 0 pwl(0 0 {comb})", "rcomb comb 0 1meg"]
     lines += ["", ".option klu method=gear reltol=1e-4",
-              f".tran 1n {pattern.stop_ns:.1f}n 0 1n uic", ".control", "set num_threads=1",
+              f".tran 1n {pattern.stop_ns:.1f}n 0 10n uic", ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames",
               f"save i(vdd) v(xmacro.vddp) v(xmacro.vssa) {saved}", "run",
               f"wrdata leakage.data {saved}",

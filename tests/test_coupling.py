@@ -136,3 +136,18 @@ def test_storage_nodes_follow_the_preload():
     lines = preload({(2, 1): 0b1000}, supply="1.2")
     assert f"v({nodes[3]})=1.2" in " ".join(lines)
     assert len(set(nodes)) == 4
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 7])
+def test_coupling_groups_take_every_delay_once(count):
+    delays = [0.1 * index - 0.2 for index in range(count)]
+    groups = trim.coupling_groups(delays)
+    assert sorted(delay for group in groups for delay in group) == sorted(delays)
+    assert all(groups) and len(groups) <= trim.COUPLING_RUNS
+
+
+def test_coupling_groups_each_span_the_window():
+    # the seven delays run from before the window to after it, and each transient gets both ends' side
+    delays = [0.25 * step for step in trim.COUPLING_STEPS]
+    for group in trim.coupling_groups(delays):
+        assert min(group) <= 0.25 and max(group) >= 0.75

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from twinport.model import (ModelError, ReadCurrent, ReadPath, Wordline, failure_table, load, read_failure, save,
-                            split_error_pct, weaker)
+from twinport.model import (ModelError, NodeCurrent, ReadCurrent, ReadPath, Wordline, failure_table, load,
+                            read_failure, save, split_error_pct, weaker)
 
 SUPPLY = 1.2
 CELL_A = 40e-6
@@ -71,6 +71,35 @@ def test_no_split_before_the_wordline_rises():
     assert model.split(0.41e-9)[0] == pytest.approx(CELL_A / BITLINE_F * 0.2e-9, rel=0.05)
 
 
+def pulse(amps, begin_s, end_s):
+    return NodeCurrent([0.0, begin_s, begin_s + 1e-12, end_s, end_s + 1e-12, 1e-9], [0, 0, amps, amps, 0, 0])
+
+
+def test_node_charge_adds_its_share_of_the_bitline():
+    # 10 uA for 20 ps is 0.2 fC, 10 mV on 20 fF, on top of the steady current's ramp
+    node = pulse(10e-6, 0.05e-9, 0.07e-9)
+    assert node.charge() == pytest.approx(0.2e-15, rel=1e-3)
+    model = ReadPath(SUPPLY, constant(), BITLINE_F, 0.0, WORDLINE, SENSE_S, node_current=node)
+    times = np.array([0.04, 0.1, 0.3]) * 1e-9
+    expected = CELL_A / BITLINE_F * times + np.array([0.0, 10e-3, 10e-3])
+    assert np.allclose(model.split(times), expected, rtol=1e-4)
+
+
+def test_node_current_of_the_other_sign_lowers_the_split():
+    node = pulse(-10e-6, 0.05e-9, 0.07e-9)
+    model = ReadPath(SUPPLY, constant(), BITLINE_F, 0.0, WORDLINE, SENSE_S, node_current=node)
+    assert model.split(0.1e-9)[0] == pytest.approx(CELL_A / BITLINE_F * 0.1e-9 - 10e-3, rel=1e-4)
+
+
+def test_garbled_node_current_fails():
+    with pytest.raises(ModelError):
+        NodeCurrent([0.0, 1e-10, 2e-10], [0.0, math.nan, 0.0])
+    with pytest.raises(ModelError):
+        NodeCurrent([0.0, 1e-10, 2e-10], [0.0, 1e-6])
+    with pytest.raises(ModelError):
+        ReadPath(SUPPLY, constant(), BITLINE_F, 0.0, WORDLINE, SENSE_S, node_current=[0.0, 1e-6])
+
+
 def test_sense_times_pick_the_split_of_each_code():
     splits = path().split_at_sense()
     assert np.allclose(splits, CELL_A / BITLINE_F * np.array(SENSE_S), rtol=1e-6)
@@ -120,6 +149,14 @@ def test_parameters_survive_a_file(tmp_path):
     again = load(tmp_path / "model.json")
     assert np.allclose(again.split_at_sense(), model.split_at_sense())
     assert again.offset_sigma_v == 7e-3
+
+
+def test_node_current_survives_a_file(tmp_path):
+    model = ReadPath(SUPPLY, constant(), BITLINE_F, 0.0, WORDLINE, SENSE_S, node_current=pulse(5e-6, 0.02e-9, 0.05e-9))
+    save(model, tmp_path / "model.json")
+    again = load(tmp_path / "model.json")
+    assert again.node_current.charge() == pytest.approx(model.node_current.charge())
+    assert np.allclose(again.split_at_sense(), model.split_at_sense())
 
 
 # garbled parameters

@@ -2,11 +2,15 @@
 
 The discharging bitline of a read follows
 
-    dVBL/dt = -Iread(VBL, VWL(t)) / CBL
+    dVBL/dt = -(Iread(VBL, VWL(t)) + Inode(t)) / CBL
 
 from VBL = VDD, where Iread is the current of one cell with both wordlines at
 VWL, VWL(t) the wordline as the row decoder drives it, and CBL the bitline with
-the column mux and the amplifier input load. The amplifier gate behind the mux
+the column mux and the amplifier input load. Inode is what the read line gives
+beyond the steady Iread while the wordline rises, less what the other line of
+the pair gives: the charge that lifts the cell's 0 node to its read level, net
+of the pass gates' coupling, from a transient of one cell under VWL(t) with
+both lines held at VDD. The amplifier gate behind the mux
 lags the bitline by the mux time constant,
 
     dVDL/dt = (VBL - VDL) / tau_mux,
@@ -108,11 +112,35 @@ class Wordline:
         return {"time_s": self.time_s.tolist(), "volts": self.volts.tolist()}
 
 
+class NodeCurrent:
+    """Inode(t): the read line's current beyond the steady read current, less the other line's, 0 outside the run."""
+
+    def __init__(self, time_s, amps):
+        self.time_s = axis("node current time", time_s)
+        self.amps = np.asarray(amps, dtype=float)
+        if self.amps.shape != self.time_s.shape or not np.all(np.isfinite(self.amps)):
+            raise ModelError("node currents must be finite and one for each time")
+
+    def __call__(self, time_s):
+        return float(np.interp(time_s, self.time_s, self.amps, left=0.0, right=0.0))
+
+    def charge(self):
+        """Charge that the read line gives beyond the steady current over the run, in C."""
+        return float(np.sum(np.diff(self.time_s) * (self.amps[1:] + self.amps[:-1]) / 2))
+
+    def as_dict(self):
+        return {"time_s": self.time_s.tolist(), "amps": self.amps.tolist()}
+
+
 class ReadPath:
     """Parameters of one corner and supply, each fitted from a block run there."""
 
-    def __init__(self, supply, read_current, bitline_f, mux_s, wordline, sense_s, offset_sigma_v=None):
+    def __init__(self, supply, read_current, bitline_f, mux_s, wordline, sense_s, offset_sigma_v=None,
+                 node_current=None):
         self.supply = positive("supply", supply)
+        if node_current is not None and not isinstance(node_current, NodeCurrent):
+            raise ModelError("the node current must be a NodeCurrent")
+        self.node_current = node_current
         if not isinstance(read_current, ReadCurrent) or not isinstance(wordline, Wordline):
             raise ModelError("the read path needs a ReadCurrent and a Wordline")
         self.read_current = read_current
@@ -140,11 +168,14 @@ class ReadPath:
         def slope(time, state):
             bitline, dataline = state
             current = self.read_current(bitline, self.wordline(time))
+            if self.node_current is not None:
+                current += self.node_current(time)
             follow = (bitline - dataline) / self.mux_s if self.mux_s > 0 else 0.0
             return [-current / self.bitline_f, follow]
 
-        # the wordline table has corners a few ps apart, so the step is held below them
-        step = max(float(np.min(np.diff(self.wordline.time_s))), (end - start) / 4000)
+        # the wordline and node current tables have corners a few ps apart, so the step is held below them
+        corners = [self.wordline.time_s] + ([] if self.node_current is None else [self.node_current.time_s])
+        step = max(min(float(np.min(np.diff(table))) for table in corners), (end - start) / 4000)
         solution = solve_ivp(slope, (start, end), [self.supply, self.supply], dense_output=True,
                              rtol=1e-7, atol=1e-9, max_step=step)
         if not solution.success:
@@ -167,13 +198,16 @@ class ReadPath:
     def as_dict(self):
         return {"supply": self.supply, "read_current": self.read_current.as_dict(), "bitline_f": self.bitline_f,
                 "mux_s": self.mux_s, "wordline": self.wordline.as_dict(), "sense_s": self.sense_s.tolist(),
-                "offset_sigma_v": self.offset_sigma_v}
+                "offset_sigma_v": self.offset_sigma_v,
+                "node_current": None if self.node_current is None else self.node_current.as_dict()}
 
     @classmethod
     def from_dict(cls, data):
         try:
+            node = data.get("node_current")
             return cls(data["supply"], ReadCurrent(**data["read_current"]), data["bitline_f"], data["mux_s"],
-                       Wordline(**data["wordline"]), data["sense_s"], data.get("offset_sigma_v"))
+                       Wordline(**data["wordline"]), data["sense_s"], data.get("offset_sigma_v"),
+                       None if node is None else NodeCurrent(**node))
         except (KeyError, TypeError) as error:
             raise ModelError(f"read path parameters are incomplete: {error}") from None
 
