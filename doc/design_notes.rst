@@ -1193,3 +1193,9 @@ Two changes, each with a ``signoff sim`` run at one corner, 2026-12-23:
   a bit, 3.74% drift, 13.47 mV on the wordlines at wake, 0 cells off their
   rail), and with the footer fault applied it ran through and missed
   standby_leakage with 4.10 nA a bit.
+
+With both, the CI run of commit 4217ff9 on a clean clone took 39.8 minutes:
+36.8 minutes of benches, 1.6 for the three planted faults of the macro (the
+leakage run at ff among them) and about 1.5 for the array. The trim at sf and
+fs still started behind the function runs, and its coupling took 16.8 to 21.1
+CPU minutes a corner in its three transients.

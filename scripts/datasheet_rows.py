@@ -21,7 +21,7 @@ SOURCES = {
     "power": "extracted array", "iref_ramp": "extracted array",
     "sense_codes": "read path slice, extracted loads", "wordline_order": "schematic",
     "sa_offset": "schematic", "snm": "schematic", "write_margin": "schematic",
-    "logic": "RTL", "flow": "routed logic", "model": "model",
+    "logic": "RTL", "flow": "routed logic", "model": "model", "cell_read": "schematic",
 }
 RESULT = re.compile(r"^(?P<value>-?[\d.]+(?:e-?\d+)?) ?(?P<unit>[^(]*?) \((?P<kind>at most|at least) "
                     r"(?P<limit>-?[\d.]+)\)(?: at (?P<where>[^;\[]+))?")

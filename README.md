@@ -36,13 +36,13 @@ kit's standard cells by Yosys and simulated as their transistors.
 The array is drawn (`layout/twinport_array.py`) and every bench of
 `signoff/twinport.toml` simulates its extraction in place of the schematic
 array; the other blocks are schematics with estimated wire loads. Every
-figure is from the CI run of `make check` on a clean clone of commit 109f79a
+figure is from the CI run of `make check` on a clean clone of commit 4217ff9
 (2026-12-23), unless stated. That run passed: SIGNOFF OPEN for
 `signoff/twinport.toml`, with every missed row on `signoff/pending`, and
-SIGNOFF PASS for `signoff/twinport_array.toml`. It took 47.2 minutes on 8
-cores, over the 45 minutes aimed at: 0.5 minutes of build and unit tests,
-40.8 of benches, 4.9 for the planted faults (the leakage run at ff with the
-footer fault, after the benches) and 1.0 for the array. The datasheet
+SIGNOFF PASS for `signoff/twinport_array.toml`. It took 39.8 minutes on 8
+cores: 36.8 minutes of benches, 1.6 for the three planted faults of the
+macro, about 1.5 for the array and the rest for the build and the unit
+tests. The datasheet
 (`doc/datasheet.rst`) gives the macro's use and its full table of rows.
 
 | Row | Limit | Figure | Corners | Source |
@@ -58,7 +58,7 @@ footer fault, after the benches) and 1.0 for the array. The datasheet
 | low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | 0, met | tt | extracted array |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Verilator and Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns or more | 0, 0.152 ns, 0.043 ns | slow and fast, 5% derate | stock OpenROAD flow |
-| model_agreement | 15% or less | not in CI; 45.3% at tt and 100.1% at ss in `signoff sim` runs of the model bench (commit af6c6cf), missed | | model against its own whole-macro read |
+| model_agreement | 15% or less | not in CI; 46.1% at tt (`signoff sim` of the model bench, 2026-12-23), 45.3% at tt and 100.1% at ss before its third attempt (commit af6c6cf); missed after three recorded attempts | | model against its own whole-macro read |
 
 A die with no amplifier offset reads right at code 0 at every corner,
 because the amplifier resolves the split that forms while it decides, so the
@@ -94,27 +94,29 @@ The project adds rows of its own:
 | sense_step_least, shortest step between codes, 1.08 V | 20 ps or more | 20.7 ps (ff) | all five |
 | sense_step_most, longest step between codes, 1.08 V | 40 ps or less | 39.2 ps (ss) | all five |
 | power_reads, reads during the power run | 0 wrong bits | 0 | tt |
-| standby_settled, drift of the standby current | 5% or less | 3.73% | ff |
+| standby_settled, drift of the standby current | 5% or less | 3.74% | ff |
 | wake_wordline, highest wordline during wake | 100 mV or less | 13.5 mV (ff) | all five |
 | wake_retention, cells off their rail after wake | 0 | 0 | all five |
+| cell_read_balance, read currents of the schematic cell on its four bitlines | 0.95 or more | 1.000 | all five |
 | wordline_order_lead, WLEN after the new row | 0 ps or more | 209 ps (ff) | all five |
 | wordline_order_glitch, old wordline during the next access | 100 mV or less | 0.38 mV | all five |
 | flow_row_order, go against the last access output, clock tree included | 0 ps or more of slack on 60 ps | 43.1 ps | slow and fast |
 
 The open items are in `signoff/pending`, and every CI run prints them.
 
-CPU time of one run of each bench in the CI run of commit 109f79a, with eight
-runs sharing the machine:
+CPU time of one run of each bench in the CI run of commit 4217ff9, with eight
+runs sharing the machine, unless stated:
 
 | Bench | CPU minutes |
 |---|---|
-| trim, search, read and coupling | 4.4 to 5.3, 6.5 to 8.6 and 13.9 to 16.6 |
-| function | 13 to 14.5 minutes of wall time a corner, from its run folders |
-| sense_codes | 3 to 4 minutes of wall time a corner, from its run folders |
-| leakage | 4.9 minutes of wall time alone (the footer fault's run at ff) |
+| trim, search, read and coupling | 3.9 to 4.6, 5.9 to 6.6 and 16.8 to 21.1 (the coupling in three transients side by side) |
+| function | 13 to 14.5 minutes of wall time a corner (CI run of commit 109f79a) |
+| sense_codes | 3 to 4 minutes of wall time a corner (CI run of commit 109f79a) |
+| leakage | 1.8 at ff, `signoff sim` run of 2026-12-23 |
 | power, iref_ramp | 4.9 and 8.1, `signoff sim` runs of 2026-12-23 |
-| wordline_order | 0.7 to 0.8 |
+| wordline_order | 0.7 to 0.8 (CI run of commit 109f79a) |
 | flow, logic | about 1.5 and 0.1 (`make flow`, `make logic-test`) |
+| cell_read | under a second |
 | sa_offset, snm, write_margin | 0.05, 0.01 and 0.02 a sample |
 
 ## Running it
@@ -166,6 +168,17 @@ the kit's deck, LVS, extraction) and its own rows.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, with
 its reason.
+
+Four planted faults, each a patch in `tests/faults/` that the sign-off applies
+to a copy of the project and whose first lines say that it is a deliberate
+test bug, must each fail the row named beside it:
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| `footer_from_awake.patch` | the array footer driven from awake instead of sleep | standby_leakage (leakage bench, ff) |
+| `narrow_pulldowns_q.patch` | both pull-down halves of the cell's q node drawn at the pass gates' width, lowering the model's read current on one side | cell_read_balance (cell_read bench) |
+| `clr_clears_access.patch` | the access registers take the access-ending clear with reset, so they lose the access while it still needs them | logic_bench |
+| `inner_shield_dropped.patch` | the layout script leaves out the vss shield beside the inner bitlines (bl_b and blb_a) | bitline_cap_balance (`signoff/twinport_array.toml`) |
 
 
 ## Files
