@@ -201,7 +201,56 @@ and 100.1% at ss and 1.08 V in an earlier run. With the Inode term it gave
 46.1% at tt and 1.2 V (``signoff sim`` of the model bench, 2026-12-23), so
 model_agreement (15% or less) is open after three recorded attempts. The plots
 and the histogram of this datasheet were made before the Inode term, which
-moved the model's split at tt by less than 0.2 mV. The model therefore gives a lower
+moved the model's split at tt by less than 0.2 mV. At every corner, with the Inode term:
+
+.. list-table:: Model against its whole-macro read at codes 0 and 1, and SAE after the dummy row gate for
+   each code (``signoff sim`` of the model bench at each corner's supply, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - Model split (mV)
+     - Transistor split (mV)
+     - split_error_pct
+     - Row 15 wordline at half supply (ps)
+     - SAE at codes 0 to 7 (ps)
+   * - tt
+     - 5.10 and 22.47
+     - 9.46 and 34.38
+     - 46.1
+     - 76.1
+     - 105.9, 135.3, 164.2, 192.6, 222.2, 249.3, 275.6, 302.2
+   * - ss
+     - 0.00 and 0.16
+     - -0.05 and 0.83
+     - 100.1
+     - 116.3
+     - 101.3, 138.9, 177, 215.9, 254.7, 292.9, 328.8, 365.7
+   * - ff
+     - 28.32 and 65.25
+     - 35.88 and 70.75
+     - 21.1
+     - 54.7
+     - 94.3, 118, 141.1, 162.3, 186.2, 207, 228.1, 248.3
+   * - sf
+     - 0.06 and 2.61
+     - 0.23 and 6.17
+     - 71.6
+     - 85.9
+     - 94.6, 124.1, 154.4, 184, 215.2, 243.8, 272.6, 300.8
+   * - fs
+     - 0.20 and 3.09
+     - 0.73 and 7.24
+     - 71.9
+     - 105.6
+     - 99.3, 131.9, 162.3, 192.1, 222.7, 251.5, 279.1, 306.5
+
+At ss code 0 fires SAE before row 15's wordline reaches half supply, and code
+1 some 25 ps after it, so the kept code senses the first millivolt of the
+discharge, where a few tenths of a millivolt are the whole error. The
+macro's two reads at one code fire SAE up to 6 ps apart, as the design notes
+tell under Split balance and the history of a read, and the model's single
+SAE a code comes at or before the earlier of them.
+ The model therefore gives a lower
 split than a real die, and the histogram above keeps later codes than the
 trim bench does.
 

@@ -1168,6 +1168,16 @@ kept code the split is 0 to 35 mV, and at ss it is below 1 mV (model 0.00 and
 a millivolt is tens of percent of the figure. model_agreement stays in the
 pending list with these three attempts.
 
+After the third attempt the model bench ran at every corner (2026-12-23):
+21.1% at ff, 71.6% at sf, 71.9% at fs and 100.1% at ss, beside 46.1% at tt.
+Row 15's wordline of the block run reaches half supply within 2 ps of the
+macro's at every corner, so the wordline is not the cause. The macro's two
+reads at one code fire SAE up to 6 ps apart (at ff 98.8 and 105.1 ps after the
+dummy row gate at code 0, against the block run's 94.3 ps), and at ff that
+spread alone, at the model's 1.6 mV a ps, is the 7.6 mV by which the model
+trails at code 0. At ss code 0 fires SAE 15 ps before row 15's wordline
+reaches half supply, and code 1 25 ps after it.
+
 Time of the CI run
 ------------------
 

@@ -58,7 +58,7 @@ tests. The datasheet
 | low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | 0, met | tt | extracted array |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Verilator and Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns or more | 0, 0.152 ns, 0.043 ns | slow and fast, 5% derate | stock OpenROAD flow |
-| model_agreement | 15% or less | not in CI; 46.1% at tt (`signoff sim` of the model bench, 2026-12-23), 45.3% at tt and 100.1% at ss before its third attempt (commit af6c6cf); missed after three recorded attempts | | model against its own whole-macro read |
+| model_agreement | 15% or less | not in CI; 46.1% (tt), 100.1% (ss), 21.1% (ff), 71.6% (sf), 71.9% (fs), `signoff sim` of the model bench at every corner, 2026-12-23; missed after three recorded attempts | all five | model against its own whole-macro read |
 
 A die with no amplifier offset reads right at code 0 at every corner,
 because the amplifier resolves the split that forms while it decides, so the
