@@ -249,10 +249,9 @@ At ss code 0 fires SAE before row 15's wordline reaches half supply, and code
 discharge, where a few tenths of a millivolt are the whole error. The
 macro's two reads at one code fire SAE up to 6 ps apart, as the design notes
 tell under Split balance and the history of a read, and the model's single
-SAE a code comes at or before the earlier of them.
- The model therefore gives a lower
-split than a real die, and the histogram above keeps later codes than the
-trim bench does.
+SAE a code comes at or before the earlier of them. The model therefore
+gives a lower split than a real die, and the histogram above keeps later
+codes than the trim bench does.
 
 .. image:: datasheet_failure.png
    :alt: read failure probability against trim code and supply, model, tt
