@@ -32,7 +32,14 @@ let low_q = v(xq.q)
 let low_qb = v(xqb.qb)
 * a low node above half the supply means the read flipped the cell
 let half = v(vdd) / 2
-if low_q > half | low_qb > half
+let flipped = 0
+if low_q gt half
+  let flipped = 1
+end
+if low_qb gt half
+  let flipped = 1
+end
+if flipped gt 0
   echo error: a cell flipped under its read
   quit 1
 end
