@@ -32,6 +32,7 @@ import trim as trim_bench  # noqa: E402
 from twinport.benches import CODES_FIRST_NS, initial_content  # noqa: E402
 from twinport.model import (ModelError, NodeCurrent, ReadCurrent, ReadPath, Wordline, save,  # noqa: E402
                             split_error_pct, weaker)
+from twinport.paused import PausedRun  # noqa: E402
 from twinport.pattern import (BIAS_PRELOAD_V, BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column,  # noqa: E402
                               port_stimulus, preload, read, source, write)
 from twinport.read_timing import read_timing, stale_rows  # noqa: E402
@@ -47,7 +48,6 @@ FIRST_COLUMN = column(BITS - 1, 0)
 SWEEP_STEP_V = 0.01
 WORDLINE_STEP_V = 0.04
 WORDLINE_GRID_S = 2e-12
-MARK = "model-segment-done"
 
 # precharge holds both lines until PRECHARGE_OFF_NS, because under uic the floating lines
 # came out of the first ps 0.1 V above the supply; the sink then runs for 0.4 ns on each
@@ -389,55 +389,28 @@ def transistor_read(folder):
                             "first pass", "every corner, one sample; 7 to 8 CPU minutes at tt and ss"],
                            pattern, "{vdd}", [], trim_bench.SEARCH_MAX_STEP)
     (folder / "read.sp").write_text(text)
-    data_file = folder / "read.data"
     names = read_probes()
     vectors = " ".join(f"v({name})" for name in names)
     supply = float(os.environ["SIGNOFF_VDD"])
 
     splits, errors, first_pass = {}, {}, None
     before = trim_bench.cpu_minutes()
-    with open(folder / "read.log", "w") as log:
-        session = subprocess.Popen(["ngspice", "-p", "read.sp"], cwd=folder, stdin=subprocess.PIPE,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-        def send(commands):
-            session.stdin.write("\n".join(commands + [f"echo {MARK}"]) + "\n")
-            session.stdin.flush()
-            for line in session.stdout:
-                log.write(line)
-                if line.strip() == MARK:
-                    return
-            raise RuntimeError("ngspice ended during the read, see read.log")
-
-        try:
-            send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}"])
-            for code in range(CODES):
-                stop = group_end_ns(pattern, code)
-                data_file.unlink(missing_ok=True)
-                send(["delete all", f"stop when time gt {stop:.1f}n", "resume" if code else "run",
-                      f"wrdata {data_file.name} {vectors}"])
-                loaded = load_wrdata(data_file, [f"v({name})" for name in names])
-                waves = {"time": loaded["time"]} | {
-                    name.removeprefix("xmacro."): loaded[f"v({name})"] for name in names}
-                trim_bench.check_reached(waves, stop, "read")
-                check_awake(waves, [edge for edge, _, _ in pattern.cycles if edge < stop], supply)
-                reads = judged(pattern, code)
-                errors[code] = len(misses(waves, reads, supply))
-                if errors[code] == 0 or first_pass is not None:
-                    splits[code] = min(read_timing(waves, reads, supply)[1].values())
-                    report_timing(waves, reads, supply)
-                if first_pass is not None:
-                    break
-                if errors[code] == 0:
-                    first_pass = code
-            session.stdin.write("quit\n")
-            session.stdin.close()
-            for line in session.stdout:
-                log.write(line)
-        finally:
-            if session.poll() is None:
-                session.kill()
-            session.wait()
+    with PausedRun(folder, "read", vectors) as run:
+        for code in range(CODES):
+            stop = group_end_ns(pattern, code)
+            loaded = load_wrdata(run.segment(stop, "read.data"), [f"v({name})" for name in names])
+            waves = {"time": loaded["time"]} | {name.removeprefix("xmacro."): loaded[f"v({name})"] for name in names}
+            trim_bench.check_reached(waves, stop, "read")
+            check_awake(waves, [edge for edge, _, _ in pattern.cycles if edge < stop], supply)
+            reads = judged(pattern, code)
+            errors[code] = len(misses(waves, reads, supply))
+            if errors[code] == 0 or first_pass is not None:
+                splits[code] = min(read_timing(waves, reads, supply)[1].values())
+                report_timing(waves, reads, supply)
+            if first_pass is not None:
+                break
+            if errors[code] == 0:
+                first_pass = code
     print(f"read: {trim_bench.cpu_minutes() - before:.1f} CPU minutes", file=sys.stderr)
     print("wrong bits per code: " + " ".join(str(errors.get(code, "-")) for code in range(CODES)), file=sys.stderr)
     kept = keep_code([errors.get(code) == 0 for code in range(CODES)])

@@ -31,6 +31,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from twinport.benches import initial_content  # noqa: E402
+from twinport.paused import PausedRun  # noqa: E402
 from twinport.pattern import (BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column, power_up,  # noqa: E402
                               preload, read, stimulus, write)
 from twinport.read_timing import read_timing, stale_rows, wave  # noqa: E402
@@ -51,8 +52,6 @@ PATTERN = 0x5
 OPTIONS = ".option klu method=gear reltol=1e-4"
 MAX_STEP = "0.2n"
 SEARCH_MAX_STEP = "0.5n"
-
-MARK = "trim-segment-done"
 
 # the search at ss stopped on a too-small time step at the reference pin 10 ns into the
 # power-up with 200 fF there (CI run of commit 1b2e2f3), as the leakage bench's wake did;
@@ -241,45 +240,18 @@ def search(folder):
                  "every corner, one sample; 5 CPU minutes to code 0 and about 4.5 more a code at ss"],
                 pattern, f"{TRIM_VDD}", [], SEARCH_MAX_STEP)
     (folder / "search.sp").write_text(text)
-    data_file = folder / "search.data"
-    data_file.unlink(missing_ok=True)
-
     errors = {}
     before = cpu_minutes()
-    with open(folder / "search.log", "w") as log:
-        session = subprocess.Popen(["ngspice", "-p", "search.sp"], cwd=folder, stdin=subprocess.PIPE,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-        def send(commands):
-            session.stdin.write("\n".join(commands + [f"echo {MARK}"]) + "\n")
-            session.stdin.flush()
-            for line in session.stdout:
-                log.write(line)
-                if line.strip() == MARK:
-                    return
-            raise RuntimeError("ngspice ended during the search, see search.log")
-
-        try:
-            send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved(False)}"])
-            for code in range(CODES):
-                stop = group_end_ns(pattern, code)
-                send(["delete all", f"stop when time gt {stop:.1f}n", "resume" if code else "run",
-                      f"wrdata {data_file.name} {saved(False)}"])
-                waves = waves_of(data_file, False)
-                check_reached(waves, stop, "search")
-                check_awake(waves, [edge for edge, _, _ in pattern.cycles if edge < stop], TRIM_VDD)
-                reads = [access for access in pattern.reads if access.trim == code]
-                errors[code] = len(misses(waves, reads, TRIM_VDD))
-                if errors[code] == 0:
-                    break
-            session.stdin.write("quit\n")
-            session.stdin.close()
-            for line in session.stdout:
-                log.write(line)
-        finally:
-            if session.poll() is None:
-                session.kill()
-            session.wait()
+    with PausedRun(folder, "search", saved(False)) as run:
+        for code in range(CODES):
+            stop = group_end_ns(pattern, code)
+            waves = waves_of(run.segment(stop, "search.data"), False)
+            check_reached(waves, stop, "search")
+            check_awake(waves, [edge for edge, _, _ in pattern.cycles if edge < stop], TRIM_VDD)
+            reads = [access for access in pattern.reads if access.trim == code]
+            errors[code] = len(misses(waves, reads, TRIM_VDD))
+            if errors[code] == 0:
+                break
     print(f"search: {cpu_minutes() - before:.1f} CPU minutes", file=sys.stderr)
     return errors
 

@@ -48,6 +48,14 @@ def axis(name, values):
     return data
 
 
+def levels(name, values, times):
+    """Values of a table against time, one finite value for each time."""
+    data = np.asarray(values, dtype=float)
+    if data.shape != times.shape or not np.all(np.isfinite(data)):
+        raise ModelError(f"{name} must be finite and one for each time")
+    return data
+
+
 def positive(name, value, allow_zero=False):
     try:
         number = float(value)
@@ -101,9 +109,7 @@ class Wordline:
 
     def __init__(self, time_s, volts):
         self.time_s = axis("wordline time", time_s)
-        self.volts = np.asarray(volts, dtype=float)
-        if self.volts.shape != self.time_s.shape or not np.all(np.isfinite(self.volts)):
-            raise ModelError("wordline levels must be finite and one for each time")
+        self.volts = levels("wordline levels", volts, self.time_s)
 
     def __call__(self, time_s):
         return float(np.interp(time_s, self.time_s, self.volts))
@@ -117,9 +123,7 @@ class NodeCurrent:
 
     def __init__(self, time_s, amps):
         self.time_s = axis("node current time", time_s)
-        self.amps = np.asarray(amps, dtype=float)
-        if self.amps.shape != self.time_s.shape or not np.all(np.isfinite(self.amps)):
-            raise ModelError("node currents must be finite and one for each time")
+        self.amps = levels("node currents", amps, self.time_s)
 
     def __call__(self, time_s):
         return float(np.interp(time_s, self.time_s, self.amps, left=0.0, right=0.0))
