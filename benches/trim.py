@@ -360,7 +360,7 @@ def coupling_deck(folder, name, code, delays):
                  "delays of port B's edge (ns): " + " ".join(f"{delay:.3f}" for delay in delays),
                  f"one of {COUPLING_RUNS} such transients, which benches/trim.py runs side by side and",
                  "judges together, printing coupling_errors and coupling_split_mv",
-                 "every corner, one sample; 5 to 6 CPU minutes at tt for three delays"], pattern, "{vdd}", control)
+                 "every corner, one sample; 17.7 CPU minutes for the three at tt"], pattern, "{vdd}", control)
     (folder / f"{name}.sp").write_text(text)
     (folder / f"{name}.data").unlink(missing_ok=True)
     return pattern, coupled, names, cells
