@@ -1209,3 +1209,14 @@ With both, the CI run of commit 4217ff9 on a clean clone took 39.8 minutes:
 leakage run at ff among them) and about 1.5 for the array. The trim at sf and
 fs still started behind the function runs, and its coupling took 16.8 to 21.1
 CPU minutes a corner in its three transients.
+
+After the paused ngspice run was shared by the trim search and the model
+bench (the trim and model benches at tt gave the same figures as before, by
+``signoff sim`` on 2026-12-23), the CI run of commit 49211f2 on a clean clone
+took 38.5 minutes: 35.2 minutes of benches and 1.8 for the three planted
+faults of the macro.
+
+The flip check of the cell_read bench was first written with ``>`` in an
+``if`` of the control language, which reads ``>`` as a redirection of
+output; it now compares with ``gt``, and with its bar set to 0 V it stops
+the run as a flipped cell should.

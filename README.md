@@ -36,11 +36,11 @@ kit's standard cells by Yosys and simulated as their transistors.
 The array is drawn (`layout/twinport_array.py`) and every bench of
 `signoff/twinport.toml` simulates its extraction in place of the schematic
 array; the other blocks are schematics with estimated wire loads. Every
-figure is from the CI run of `make check` on a clean clone of commit 4217ff9
+figure is from the CI run of `make check` on a clean clone of commit 49211f2
 (2026-12-23), unless stated. That run passed: SIGNOFF OPEN for
 `signoff/twinport.toml`, with every missed row on `signoff/pending`, and
-SIGNOFF PASS for `signoff/twinport_array.toml`. It took 39.8 minutes on 8
-cores: 36.8 minutes of benches, 1.6 for the three planted faults of the
+SIGNOFF PASS for `signoff/twinport_array.toml`. It took 38.5 minutes on 8
+cores: 35.2 minutes of benches, 1.8 for the three planted faults of the
 macro, about 1.5 for the array and the rest for the build and the unit
 tests. The datasheet
 (`doc/datasheet.rst`) gives the macro's use and its full table of rows.
@@ -105,7 +105,8 @@ The project adds rows of its own:
 The open items are in `signoff/pending`, and every CI run prints them.
 
 CPU time of one run of each bench in the CI run of commit 4217ff9, with eight
-runs sharing the machine, unless stated:
+runs sharing the machine, unless stated (the CI run of commit 49211f2 gave
+16.2 to 18.4 CPU minutes for the coupling):
 
 | Bench | CPU minutes |
 |---|---|
