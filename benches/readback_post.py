@@ -8,12 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from twinport import benches  # noqa: E402
 from twinport.readback import check_awake, load_pins, misses  # noqa: E402
-from twinport.sense_timing import sae_pulse_errors, timing_nodes, wordline_precharge_gaps  # noqa: E402
+from twinport.sense_timing import bench_nodes, sae_pulse_errors, wordline_precharge_gaps  # noqa: E402
 from twinport.waveform import WaveformError, value_at  # noqa: E402
 
 PATTERNS = {"function": benches.function_pattern, "power": benches.power_pattern, "iref_ramp": benches.iref_pattern}
-# benches whose decks also write the wordlines, precharge gates and SAE nets
-TIMED = ("function", "iref_ramp")
 
 
 def main():
@@ -24,7 +22,7 @@ def main():
     pattern = PATTERNS[bench]()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        waves = load_pins(folder / f"{bench}.data", timing_nodes() if bench in TIMED else ())
+        waves = load_pins(folder / f"{bench}.data", bench_nodes(bench))
         supply = value_at(waves["time"], waves["vdd"], 1e-9)
         check_awake(waves, pattern.first_edges, supply)
         wrong = misses(waves, pattern.reads, supply)

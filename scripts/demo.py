@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from twinport.benches import function_pattern  # noqa: E402
 from twinport.readback import SAMPLE_AFTER_NS, load_pins, misses  # noqa: E402
+from twinport.sense_timing import bench_nodes  # noqa: E402
 from twinport.waveform import WaveformError, value_at  # noqa: E402
 
 RESULT = ROOT / "build/signoff/twinport.sim.function/spec/function/tt/function.data"
@@ -34,7 +35,7 @@ def main():
 def show(path):
     pattern = function_pattern()
     try:
-        waves = load_pins(path)
+        waves = load_pins(path, bench_nodes("function"))
         supply = value_at(waves["time"], waves["vdd"], 1e-9)
         wrong = {(access.port, access.edge_ns) for access, *_ in misses(waves, pattern.reads, supply)}
     except WaveformError as error:

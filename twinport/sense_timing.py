@@ -17,6 +17,15 @@ def timing_nodes():
     return names + [f"xmacro.pre_n_{port}" for port in "ab"] + [f"xmacro.sae_{port}" for port in "ab"]
 
 
+# whole-macro benches whose decks also write the timing nodes after the pins
+TIMED_BENCHES = ("function", "iref_ramp")
+
+
+def bench_nodes(bench):
+    """Nodes that a whole-macro bench's deck writes after the pins."""
+    return timing_nodes() if bench in TIMED_BENCHES else []
+
+
 def accesses(pattern):
     """(port, edge_ns, access) for every access of the pattern."""
     found = []
