@@ -34,7 +34,7 @@ from twinport.benches import initial_content  # noqa: E402
 from twinport.paused import PausedRun  # noqa: E402
 from twinport.pattern import (BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column, power_up,  # noqa: E402
                               preload, read, stimulus, write)
-from twinport.read_timing import read_timing, stale_rows, wave  # noqa: E402
+from twinport.read_timing import read_timing, sae_splits, stale_rows, wave  # noqa: E402
 from twinport.readback import SAMPLE_AFTER_NS, check_awake, flipped_cells, misses  # noqa: E402
 from twinport.trim import CODES, TrimFailure, keep_code  # noqa: E402
 from twinport.waveform import WaveformError, crossing, load_wrdata, value_at, worst_split  # noqa: E402
@@ -106,21 +106,42 @@ def search_pattern():
 
 
 def read_pattern(code):
-    """Each port reads both values with the other port writing the same row, and once beside a same-column write."""
+    """Reads of row 15 word 3 at one code, each straight after its port was on row 0, which holds the other value.
+
+    Returns the pattern and its judged reads by history: both ports reading
+    one word in one cycle, after a read of the other value (balance) and
+    after a write (after_write), and each port beside the other port's write
+    of another word of the row (beside_write). The balance reads take both
+    values, so every bitline of both ports is judged after a read that swung
+    its amplifier the other way.
+    """
     pattern = Pattern(content(PATTERN), trim=code, start_ns=POWER_UP_NS)
     value, inverse = PATTERN, PATTERN ^ 0xF
+    groups = {"balance": [], "after_write": [], "beside_write": []}
 
-    # both outputs start from the inverse, so every bit of the first judged reads moves
+    def both_read(group):
+        pattern.cycle(read(WORST_ROW, WORST_WORD), read(WORST_ROW, WORST_WORD))
+        groups[group] += pattern.reads[-2:]
+
+    # both values, each after a read of the other
     pattern.cycle(read(OTHER_ROW, WORST_WORD), read(OTHER_ROW, WORST_WORD))
-
-    pattern.cycle(read(WORST_ROW, WORST_WORD), write(WORST_ROW, NEIGHBOUR_WORD, inverse))
-    pattern.cycle(write(OTHER_ROW, WORST_WORD, inverse), write(OTHER_ROW, 1, value))
-    pattern.cycle(write(WORST_ROW, NEIGHBOUR_WORD, inverse), read(WORST_ROW, WORST_WORD))
-
+    both_read("balance")
     pattern.cycle(write(WORST_ROW, WORST_WORD, inverse), write(OTHER_ROW, WORST_WORD, value))
-    pattern.cycle(write(OTHER_ROW, WORST_WORD, value), read(WORST_ROW, WORST_WORD))
+    pattern.cycle(read(OTHER_ROW, WORST_WORD), read(OTHER_ROW, WORST_WORD))
+    both_read("balance")
+
+    # the same value after a write, for the history spread
+    pattern.cycle(write(OTHER_ROW, 1, value), write(OTHER_ROW, NEIGHBOUR_WORD, inverse))
+    both_read("after_write")
+
+    # each port beside the other port's write of the same row
+    pattern.cycle(read(OTHER_ROW, WORST_WORD), write(OTHER_ROW, 1, inverse))
     pattern.cycle(read(WORST_ROW, WORST_WORD), write(WORST_ROW, NEIGHBOUR_WORD, value))
-    return pattern
+    groups["beside_write"].append(pattern.reads[-1])
+    pattern.cycle(write(OTHER_ROW, 1, value), read(OTHER_ROW, WORST_WORD))
+    pattern.cycle(write(WORST_ROW, NEIGHBOUR_WORD, inverse), read(WORST_ROW, WORST_WORD))
+    groups["beside_write"].append(pattern.reads[-1])
+    return pattern, groups
 
 
 def coupling_pattern(code, delays):
@@ -257,15 +278,15 @@ def search(folder):
 
 
 def simulate_read(folder, code):
-    pattern = read_pattern(code)
+    pattern, groups = read_pattern(code)
     check_pattern(pattern)
     data = "read.data"
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"save {saved(True)}", "run", f"wrdata {data} {saved(True)}", ".endc"]
     text = deck(f"trim read: both values on both ports at code {code}",
                 ["clock to Q, split at the StrongARM gates at SAE and wrong Q bits, at the corner's VDD",
-                 "benches/trim.py prints read_access_ns, split_mv, split_balance and pattern_errors",
-                 "every corner, one sample; 7 CPU minutes at tt, 8 at ss"], pattern, "{vdd}", control)
+                 "benches/trim.py prints read_access_ns, split_mv, split_balance, history_balance and",
+                 "pattern_errors; every corner, one sample"], pattern, "{vdd}", control)
     (folder / "read.sp").write_text(text)
     (folder / data).unlink(missing_ok=True)
     before = cpu_minutes()
@@ -277,7 +298,7 @@ def simulate_read(folder, code):
         raise RuntimeError(f"ngspice failed on read.sp (exit {result.returncode}), see read.log")
     waves = waves_of(folder / data, True)
     check_reached(waves, pattern.stop_ns, "read")
-    return pattern, waves
+    return pattern, groups, waves
 
 
 def port_a_window(waves, edge_ns, supply):
@@ -469,7 +490,7 @@ def run(folder, supply):
         return 1
     print(f"first pass at code {code - 1}, kept code {code}", file=sys.stderr)
 
-    pattern, waves = simulate_read(folder, code)
+    pattern, groups, waves = simulate_read(folder, code)
     check_awake(waves, [edge for edge, _, _ in pattern.cycles], supply)
     pattern_errors = len(misses(waves, pattern.reads, supply))
     if pattern_errors:
@@ -477,15 +498,20 @@ def run(folder, supply):
         print(f"the read at code {code} missed {pattern_errors} bits, so no timing was taken", file=sys.stderr)
         return 1
     access_s, splits = read_timing(waves, judged(pattern), supply)
-    print("splits at SAE: " + ", ".join(f"{line} {value * 1e3:.1f} mV" for line, value in sorted(splits.items())),
-          file=sys.stderr)
+    balanced = sae_splits(waves, groups["balance"], supply)
+    for name, found in (("all judged reads", splits), ("balance reads", balanced)):
+        print(f"splits at SAE, {name}: " + ", ".join(f"{line} {value * 1e3:.1f} mV"
+                                                    for line, value in sorted(found.items())), file=sys.stderr)
+    spread = history_spread(waves, groups, supply)
+
     # the reads can be right with no line split the right way at SAE, when the amplifier
     # resolves on what forms while it decides; the lowest split is then printed as it is,
-    # and the balance, a ratio to a highest that is not above 0, is not
+    # and a ratio to a highest that is not above 0 is not
+    split_v = min(splits.values())
     try:
-        split_v, balance = worst_split(splits)
+        _, balance = worst_split(balanced)
     except WaveformError as error:
-        split_v, balance = min(splits.values()), None
+        balance = None
         print(f"no split_balance: {error}", file=sys.stderr)
 
     print(f"code = {code}")
@@ -493,14 +519,35 @@ def run(folder, supply):
     print(f"split_mv = {split_v * 1e3:.2f}")
     if balance is not None:
         print(f"split_balance = {balance:.4f}")
+    if spread is not None:
+        print(f"history_balance = {spread:.4f}")
     print(f"pattern_errors = {pattern_errors}")
-
-    # the coupling row is held within the supply range, so the read below it runs alone
-    if supply < TRIM_VDD:
-        print(f"coupling: not run at {supply:g} V, below the {TRIM_VDD:g} V of the supply range", file=sys.stderr)
-        return 0
-    coupling(folder, code, coupling_delays(pattern, waves, supply), supply)
     return 0
+
+
+def history_spread(waves, groups, supply):
+    """Lowest over highest, of each port's least split after a read and after a write of the same value.
+
+    The second balance read and the read after a write take the same word on
+    both ports, so only the access before them differs. None where a split is
+    not above 0.
+    """
+    after_read = groups["balance"][-2:]
+    after_write = groups["after_write"]
+    ratios = []
+    for port in "ab":
+        least = []
+        for group in (after_read, after_write):
+            reads = [access for access in group if access.port == port]
+            if len(reads) != 1:
+                raise RuntimeError(f"port {port} has {len(reads)} reads in a history group, not one")
+            least.append(min(sae_splits(waves, reads, supply).values()))
+        print(f"port {port} least split after a read {least[0] * 1e3:.1f} mV, after a write {least[1] * 1e3:.1f} mV",
+              file=sys.stderr)
+        if max(least) <= 0:
+            return None
+        ratios.append(min(least) / max(least))
+    return min(ratios)
 
 
 def main():

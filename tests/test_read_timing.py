@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from twinport.pattern import Pattern, read, write
-from twinport.read_timing import read_timing, stale_rows
+from twinport.read_timing import read_timing, sae_splits, stale_rows
 from twinport.waveform import WaveformError
 
 SUPPLY = 1.2
@@ -16,9 +16,16 @@ def step(time, when, start, end, rise=50e-12):
     return np.clip(start + (end - start) * (time - when) / rise, min(start, end), max(start, end))
 
 
-def read_waves(reads, q_delay_ns, sense_ns=1.0, split_v=0.1, q_before=None):
-    """Waves of reads at their edges: SAE at sense_ns, Q half-way at q_delay_ns per port, splits per port."""
-    time = np.arange(0, 40e-9, STEP)
+def pulse(time, when, width=4e-9):
+    return np.minimum(step(time, when, 0, SUPPLY), step(time, when + width, SUPPLY, 0))
+
+
+def read_waves(reads, q_delay_ns, sense_ns=1.0, split_v=0.1, q_before=None, stop_ns=40.0):
+    """Waves of reads at their edges: SAE at sense_ns, Q half-way at q_delay_ns per port.
+
+    split_v is one split for every read, one per port, or a function of the read.
+    """
+    time = np.arange(0, stop_ns * 1e-9, STEP)
     waves = {"time": time}
     for port in "ab":
         waves[f"clk{port}"] = np.zeros_like(time)
@@ -30,10 +37,13 @@ def read_waves(reads, q_delay_ns, sense_ns=1.0, split_v=0.1, q_before=None):
             waves[f"dlb_{port}{bit}"] = np.full_like(time, SUPPLY)
     for access in reads:
         port, edge = access.port, access.edge_ns * 1e-9
-        waves[f"clk{port}"] = np.maximum(waves[f"clk{port}"], step(time, edge - 25e-12, 0, SUPPLY))
-        waves[f"sae_{port}"] = np.maximum(waves[f"sae_{port}"], step(time, edge + sense_ns * 1e-9 - 25e-12, 0, SUPPLY))
+        waves[f"clk{port}"] = np.maximum(waves[f"clk{port}"], pulse(time, edge - 25e-12))
+        waves[f"sae_{port}"] = np.maximum(waves[f"sae_{port}"], pulse(time, edge + sense_ns * 1e-9 - 25e-12))
         when = edge + q_delay_ns[port] * 1e-9 - 25e-12
-        split = split_v[port] if isinstance(split_v, dict) else split_v
+        if callable(split_v):
+            split = split_v(access)
+        else:
+            split = split_v[port] if isinstance(split_v, dict) else split_v
         for bit in range(4):
             stored = (access.value >> bit) & 1
             q = waves[f"q{port}{bit}"]
@@ -43,6 +53,8 @@ def read_waves(reads, q_delay_ns, sense_ns=1.0, split_v=0.1, q_before=None):
             rate = split / (sense_ns * 1e-9)
             fall = np.clip(SUPPLY - rate * (time - edge), 0, SUPPLY)
             waves[line] = np.where(time >= edge, np.minimum(waves[line], fall), waves[line])
+            # precharged again before the next edge
+            waves[line] = np.where(time >= edge + 5e-9, SUPPLY, waves[line])
     return waves
 
 
@@ -195,7 +207,7 @@ def trim_bench():
 @pytest.mark.parametrize("which", ["search", "read"])
 def test_trim_bench_patterns(which):
     bench = trim_bench()
-    pattern = bench.search_pattern() if which == "search" else bench.read_pattern(1)
+    pattern = bench.search_pattern() if which == "search" else bench.read_pattern(1)[0]
     judged = bench.judged(pattern)
     assert stale_rows(pattern, judged) == []
     for port in "ab":
@@ -213,3 +225,59 @@ def test_search_reads_both_values_at_every_code():
     for code in range(8):
         found = {(access.port, access.value) for access in pattern.reads if access.trim == code}
         assert found == {(port, value) for port in "ab" for value in (bench.PATTERN, bench.PATTERN ^ 0xF)}
+
+
+def test_splits_need_no_moving_q():
+    pattern = Pattern({(15, 3): 0x5}, start_ns=20.0)
+    pattern.cycle(read(15, 3))
+    waves = read_waves(pattern.reads, {"a": 0.8, "b": 0.8}, split_v=0.07, q_before={"a": 0x5, "b": 0x5})
+    with pytest.raises(WaveformError):
+        read_timing(waves, pattern.reads, SUPPLY)
+    splits = sae_splits(waves, pattern.reads, SUPPLY)
+    assert splits["bl_a"] == pytest.approx(0.07, abs=2e-3)
+    assert splits["blb_a"] == pytest.approx(0.07, abs=2e-3)
+
+
+def previous_access(pattern, port, edge_ns):
+    index = "ab".index(port)
+    earlier = [cycle[1 + index] for cycle in pattern.cycles if cycle[0] < edge_ns and cycle[1 + index] is not None]
+    return earlier[-1]
+
+
+def test_trim_read_groups():
+    bench = trim_bench()
+    pattern, groups = bench.read_pattern(1)
+    assert {access.port for access in groups["balance"]} == {"a", "b"}
+    for port in "ab":
+        values = {access.value for access in groups["balance"] if access.port == port}
+        assert values == {bench.PATTERN, bench.PATTERN ^ 0xF}
+    for access in groups["balance"]:
+        before = previous_access(pattern, access.port, access.edge_ns)
+        assert before.kind == "read" and pattern.initial.get((before.row, before.word)) is not None
+        assert {access.row, before.row} == {bench.WORST_ROW, bench.OTHER_ROW}
+    history = groups["balance"][-2:]
+    for access in groups["after_write"]:
+        assert previous_access(pattern, access.port, access.edge_ns).kind == "write"
+        assert access.value == next(read.value for read in history if read.port == access.port)
+    assert {access.port for access in groups["beside_write"]} == {"a", "b"}
+    for access in groups["beside_write"]:
+        cycle = next(cycle for cycle in pattern.cycles if cycle[0] == access.edge_ns)
+        other = cycle[2] if access.port == "a" else cycle[1]
+        assert other.kind == "write" and other.row == access.row and other.word != access.word
+
+
+@pytest.mark.parametrize("after_read, after_write", [(0.10, 0.08), (0.08, 0.10)])
+def test_history_spread_known_answer_in_both_orders(after_read, after_write):
+    bench = trim_bench()
+    pattern, groups = bench.read_pattern(1)
+    writes = {id(access) for access in groups["after_write"]}
+    split = lambda access: after_write if (id(access) in writes and access.port == "a") else after_read
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, split_v=split, stop_ns=pattern.stop_ns)
+    assert bench.history_spread(waves, groups, SUPPLY) == pytest.approx(0.8, abs=0.02)
+
+
+def test_history_spread_of_a_wrong_way_split_is_none():
+    bench = trim_bench()
+    pattern, groups = bench.read_pattern(1)
+    waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, split_v=-0.02, stop_ns=pattern.stop_ns)
+    assert bench.history_spread(waves, groups, SUPPLY) is None
