@@ -4,17 +4,20 @@ array_paths: read current and capacitance of the four bitlines at the far cell o
 * and blb_b, holding 1 (blb_a, blb_b); with the wordlines low, each bitline in turn is then
 * ramped 0.2 V down in 1 ns while the others stay put, and its capacitance is I / (dV/dt)
 * prints read_*_ua and cap_*_ff for each bitline, read_current_balance and bitline_cap_balance
-* (lowest over highest of the four) and bitline_cap_ff (the highest); every corner, about a
-* minute of CPU
+* (lowest over highest of the four) and bitline_cap_ff (the highest); both wordlines of row 15,
+* an edge row, are then ramped 0.2 V up in turn for wordline_cap_balance; every corner, about
+* a minute of CPU
 
 vdd vdd 0 {vdd}
 vvssa vssa 0 0
 vvss vss 0 0
 
 * row 15 opens from 0.5 to 6 ns, every other row stays shut
-vwl wl_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 6n {vdd} 6.05n 0)
-rwl_a wl_src wl_a15 100
-rwl_b wl_src wl_b15 100
+* then each wordline in turn ramps 0.2 V up in 1 ns, below the pass-gate threshold
+vwl_a wl_a_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 6n {vdd} 6.05n 0 15n 0 16n 0.2 16.5n 0)
+vwl_b wl_b_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 6n {vdd} 6.05n 0 17n 0 18n 0.2 18.5n 0)
+rwl_a wl_a_src wl_a15 100
+rwl_b wl_b_src wl_b15 100
 vwl_off wl_off 0 0
 
 * the four bitlines of column 8, each from its own source through 100 ohm
@@ -45,15 +48,15 @@ xarray
 
 .csparam supply = {vdd}
 .option klu method=gear
-.tran 5p 15n 0 20p uic
+.tran 5p 19n 0 20p uic
 
 .control
 set num_threads=1
-save i(vbl_a) i(vblb_a) i(vbl_b) i(vblb_b) v(xarray.xr15c8_q) v(xarray.xr15c8_qb)
+save i(vbl_a) i(vblb_a) i(vbl_b) i(vblb_b) i(vwl_a) i(vwl_b) v(xarray.xr15c8_q) v(xarray.xr15c8_qb)
 run
 
 let last = length(time) - 1
-if time[last] lt 14.99n
+if time[last] lt 18.99n
   echo error: transient stopped early
   quit 1
 end
@@ -90,6 +93,10 @@ let cap_bl_a_ff = 1e15 * ramp_bl_a / slope
 let cap_blb_a_ff = 1e15 * ramp_blb_a / slope
 let cap_bl_b_ff = 1e15 * ramp_bl_b / slope
 let cap_blb_b_ff = 1e15 * ramp_blb_b / slope
+meas tran ramp_wl_a avg i(vwl_a) from=15.2n to=15.8n
+meas tran ramp_wl_b avg i(vwl_b) from=17.2n to=17.8n
+let cap_wl_a_ff = -1e15 * ramp_wl_a / slope
+let cap_wl_b_ff = -1e15 * ramp_wl_b / slope
 
 let reads = vector(4)
 let reads[0] = read_bl_a_ua
@@ -109,6 +116,14 @@ if vecmin(caps) le 0
   echo error: a ramp gave no capacitance
   quit 1
 end
+let wordlines = vector(2)
+let wordlines[0] = cap_wl_a_ff
+let wordlines[1] = cap_wl_b_ff
+if vecmin(wordlines) le 0
+  echo error: a wordline ramp gave no capacitance
+  quit 1
+end
+let wordline_cap_balance = vecmin(wordlines) / vecmax(wordlines)
 let read_current_balance = vecmin(reads) / vecmax(reads)
 let bitline_cap_balance = vecmin(caps) / vecmax(caps)
 let bitline_cap_ff = vecmax(caps)
@@ -124,6 +139,9 @@ echo cap_blb_b_ff = $&cap_blb_b_ff
 echo read_current_balance = $&read_current_balance
 echo bitline_cap_balance = $&bitline_cap_balance
 echo bitline_cap_ff = $&bitline_cap_ff
+echo cap_wl_a_ff = $&cap_wl_a_ff
+echo cap_wl_b_ff = $&cap_wl_b_ff
+echo wordline_cap_balance = $&wordline_cap_balance
 quit 0
 .endc
 .end

@@ -20,7 +20,11 @@ TAP_Y = -0.5                     # ntap centre, in the tap row below row 0
 TRACKS = {"vss": 0.0, "bl_a": 0.45, "vssa": 0.9, "bl_b": 1.35, "vdd": PMOS_X}
 SHIELD_X = 1.8                   # vss, between bl_b and the wordline stacks
 # Metal3 rails of the tap rows
-RAILS = {"vss": -0.6, "vssa": -1.2, "vdd": -1.8}
+# vss runs 0.5 um from the wordline of the edge row, where it couples as much as the next
+# row's wordline and its via stack do; on a 0.3 um rail at -0.6 um, wl_b of rows 0 and 15
+# carried 34.0 fF against 37.0 fF on wl_a, and port B's reads of row 15 split 2 to 4 mV more
+RAILS = {"vss": -0.15, "vssa": -1.2, "vdd": -1.8}
+RAIL_WIDTH = {"vss": 0.2, "vssa": 0.3, "vdd": 0.3}
 
 output = globals().get("output", "build/layout/twinport_array.gds")
 
@@ -153,8 +157,9 @@ for column in range(COLUMNS):
         box(taps, "metal2", left + x - 0.1, -0.3, left + x + 0.1, 0.0)
 box(taps, "metal2", COLUMNS * WIDTH - 0.1, RAILS["vss"] - 0.15, COLUMNS * WIDTH + 0.1, 0.0)
 via2(taps, COLUMNS * WIDTH, RAILS["vss"])
-for y in RAILS.values():
-    box(taps, "metal3", -0.1, y - 0.15, COLUMNS * WIDTH + 0.1, y + 0.15)
+for net, y in RAILS.items():
+    # ends long enough to enclose the end vias on the narrow vss rail
+    box(taps, "metal3", -0.15, y - RAIL_WIDTH[net] / 2, COLUMNS * WIDTH + 0.15, y + RAIL_WIDTH[net] / 2)
 
 # array: columns and rows mirrored so neighbours share tracks and bitline contacts
 array = layout.create_cell("twinport_array")
@@ -188,7 +193,7 @@ for row in range(ROWS):
         y = centre + (side if row % 2 == 0 else -side) * WORDLINE_TRACK
         pin("metal3", f"{name}{row}", 0.0, y - 0.1, 0.3, y + 0.1)
 for name, y in RAILS.items():
-    pin("metal3", name, 0.0, y - 0.15, 0.3, y + 0.15)
+    pin("metal3", name, 0.0, y - RAIL_WIDTH[name] / 2, 0.3, y + RAIL_WIDTH[name] / 2)
 
 options = pya.SaveLayoutOptions()
 options.format = "GDS2"
