@@ -10,7 +10,13 @@ Q_LOAD_FF = 10
 # tens of ps, which discharges the wake ramps, so power-up replays the wake and the
 # first edge waits t_wake
 POWER_UP_NS = 50.0
-# near the mirror diode at 10 uA; the filter settles the rest within a few ns
+# a port reset released by the replayed ramp1 (about 10 ns in at ss, a 1 ns edge with no
+# breakpoint) stopped the whole macro on a time step too small, so rst_n is held until the
+# ramps are up and the release follows the pad's own edge
+RESET_LEAD_NS = 15.0
+RESET_EARLIEST_NS = 2.0
+# near the mirror diode at 10 uA; vbn loses its preload to the internal gate nodes on it at
+# the uic start and comes back through the filter within about 10 ns
 BIAS_PRELOAD_V = 0.5
 ROWS, WORDS, BITS = 16, 4, 4
 COLUMNS = WORDS * BITS
@@ -256,6 +262,14 @@ def asleep(supply="{vdd}", vddp="0", vssa="0.25"):
     return lines
 
 
+def reset_release_ns(pattern):
+    """When the pad reset rises: RESET_LEAD_NS ahead of the first input change, never before RESET_EARLIEST_NS."""
+    if not pattern.cycles:
+        return RESET_EARLIEST_NS
+    first_setup = pattern.cycles[0][0] + min(0.0, pattern.delays_b[0]) - PERIOD_NS / 2
+    return max(RESET_EARLIEST_NS, first_setup - RESET_LEAD_NS)
+
+
 def stimulus(pattern, supply="{vdd}", iref="dc 10u", iref_pin_ff=IREF_PIN_FF):
     """Supplies, reference, trim, reset, sleep, both ports and the Q loads, then the macro."""
     # the reference leaves through its own output resistance and pin capacitance; a bare
@@ -265,7 +279,7 @@ def stimulus(pattern, supply="{vdd}", iref="dc 10u", iref_pin_ff=IREF_PIN_FF):
     for bit in range(3):
         points = [(time_ns, level((code >> bit) & 1, supply)) for time_ns, code in pattern.trim_steps]
         lines += source(f"trim{bit}", points)
-    lines += source("rst_n", [(0.0, "0"), (2.0, supply)])
+    lines += source("rst_n", [(0.0, "0"), (reset_release_ns(pattern), supply)])
     sleep = [(0.0, "0")]
     for begin, end in pattern.sleep_windows:
         sleep += [(begin, supply), (end, "0")]
