@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 """coupling: port B writes the inverse into port A's read column on another row while port A reads.
 
-Runs on a slice of the macro: the array, both ports' logic, timer, row
-decoder and delay line, the bias mirror, the precharge of every column, and
-the column mux, write driver and sense amplifier of bit 2 on each port, with
-the other three bits as lumped loads. A first transient takes port A's
-sensing window and port B's bitline fall at codes 1 and 2; a second sweeps
-port B's edge so that its fall crosses that window at both codes, and prints
-coupling_errors and coupling_split_mv. One ngspice run at a time.
+The slice holds the array, both ports' logic, timer, row decoder and delay
+line, the bias mirror and the precharge of every column, with the column
+mux, write driver and sense amplifier of bit 2 drawn on each port and the
+other three bits as lumped loads.
 """
 
 import os
@@ -20,9 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from twinport.benches import CODES_FIRST_NS, initial_content  # noqa: E402
-from twinport.coupling import (CODES, OTHER_ROW, WORST_ROW, WORST_WORD, coupled_read,  # noqa: E402
-                               coupling_delays, coupling_pattern, uncovered, window_pattern, wrong_reads,
-                               wrong_writes)
+from twinport.coupling import (CODES, WORST_WORD, coupled_read, coupling_delays, coupling_pattern,  # noqa: E402
+                               uncovered, window_pattern, wrong_reads, wrong_writes)
 from twinport.pattern import (BIAS_PRELOAD_V, BITS, COLUMNS, Q_LOAD_FF, ROWS, WORDS, column,  # noqa: E402
                               port_stimulus, preload, source)
 from twinport.read_timing import stale_rows  # noqa: E402
@@ -32,8 +28,8 @@ SLICE_BIT = 2
 BITS_JUDGED = (SLICE_BIT,)
 OTHER_BITS = [bit for bit in range(BITS) if bit != SLICE_BIT]
 
-# as the trim bench: reltol 1e-4 keeps SAE within 1 ps of a 10 ps step, and a maximum
-# step of 50 ps to 0.5 ns moves no figure by 1 ps or 1 mV there
+# the trim bench's settings: SAE came 20 to 35 ps late there at reltol 1e-3, and at 1e-4
+# a maximum step of 50 ps to 0.5 ns moved no figure by 1 ps or 1 mV
 OPTIONS = ".option klu method=gear reltol=1e-4"
 MAX_STEP = "0.5n"
 

@@ -185,11 +185,16 @@ def test_each_coupled_read_follows_the_other_value_beside_an_inverse_write():
         assert previous[access.edge_ns] == access.value ^ 0xF
 
 
-def test_window_pattern_reads_both_values_at_both_codes():
+def test_window_pattern_reads_at_both_codes_after_the_other_row():
     pattern, coupled = coupling.window_pattern(initial_content(), 20.0)
-    assert [(access.trim, access.row) for _, access in coupled] == [(1, 15), (1, 0), (2, 15), (2, 0)]
+    assert [(access.trim, access.row) for _, access in coupled] == [(1, 15), (2, 0)]
     assert all(delay == 0.0 for delay, _ in coupled)
     assert pattern.reads[0].edge_ns == 20.0 and pattern.reads[0] not in [access for _, access in coupled]
+    bench.check_pattern(pattern, coupled)
+    words = dict(pattern.initial)
+    for _, _, access_b in pattern.cycles:
+        assert access_b.data == words[(access_b.row, access_b.word)] ^ 0xF
+        words[(access_b.row, access_b.word)] = access_b.data
 
 
 @pytest.mark.parametrize("delays", [[0.1, 0.1, 0.2], [0.01 * index for index in range(14)]])

@@ -69,9 +69,22 @@ def coupling_pattern(initial, delays_by_code, start_ns):
 
 
 def window_pattern(initial, start_ns):
-    """Both reads at each code beside an undelayed write of the same word, after one read that settles both ports."""
-    delays_by_code = {code: [0.0] for code in CODES}
-    return coupling_pattern(initial, delays_by_code, start_ns)
+    """One read at each code beside an undelayed write of the same word, after one read that settles both ports.
+
+    Precharge release and SAE do not depend on the row, so row 15 is read at
+    the first code and row 0 at the second, each after the other row.
+    """
+    rows = written_rows(2)
+    pattern = Pattern(content(initial), trim=CODES[0], start_ns=start_ns)
+    pattern.cycle(read(OTHER_ROW, WORST_WORD), write(rows[1], WORST_WORD, PATTERN ^ 0xF))
+    coupled = []
+    for code, accessed in zip(CODES, (WORST_ROW, OTHER_ROW)):
+        if code != pattern.trim:
+            pattern.set_trim(code)
+        inverse = pattern.words[(accessed, WORST_WORD)] ^ 0xF
+        pattern.cycle(read(accessed, WORST_WORD), write(rows[0], WORST_WORD, inverse))
+        coupled.append((0.0, pattern.reads[-1]))
+    return pattern, coupled
 
 
 def port_a_window(waves, edge_ns, supply):
