@@ -6,11 +6,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from twinport.benches import CODES_FIRST_NS, SLICE_FAR_ROW, sense_codes_reads  # noqa: E402
+from twinport.benches import CODES_FIRST_NS, SLICE_FAR_ROW, SLICE_NEAR_ROW, sense_codes_reads  # noqa: E402
 from twinport.pattern import PERIOD_NS  # noqa: E402
 from twinport.waveform import WaveformError, crossing, load_wrdata, value_at  # noqa: E402
 
-NAMES = ["v(clk)", "v(xrowdec.dummy_n)", "v(sae)", "v(dl)", "v(dlb)", "v(q)"]
+NAMES = ["v(clk)", "v(xrowdec.dummy_n)", "v(sae)", "v(dl)", "v(dlb)", "v(q)", "v(wl0)", "v(wl15)", "v(dwl)"]
 
 
 def read_figures(waves, supply):
@@ -34,12 +34,31 @@ def read_figures(waves, supply):
     return figures
 
 
+def dummy_lags(waves, supply):
+    """(row, lag_ps) per read: the dummy wordline's far end against the read row, both rising through half supply.
+
+    A positive lag means the dummy crosses after the row.
+    """
+    time = waves["time"]
+    lags = []
+    for index, (row, _) in enumerate(sense_codes_reads()):
+        if index == 0:
+            continue
+        start = (CODES_FIRST_NS + index * PERIOD_NS) * 1e-9
+        end = start + PERIOD_NS * 1e-9
+        row_crossing = crossing(time, waves[f"v(wl{row})"], supply / 2, True, start, end)
+        dummy_crossing = crossing(time, waves["v(dwl)"], supply / 2, True, start, end)
+        lags.append((row, (dummy_crossing - row_crossing) * 1e12))
+    return lags
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         waves = load_wrdata(folder / "sense_codes.data", NAMES)
         supply = value_at(waves["time"], waves["v(clk)"], (CODES_FIRST_NS + PERIOD_NS / 4) * 1e-9)
         figures = read_figures(waves, supply)
+        lags = dummy_lags(waves, supply)
     except WaveformError as error:
         print(f"sense_codes_post: {error}", file=sys.stderr)
         return 1
@@ -57,6 +76,8 @@ def main():
     print(f"code0_split_mv = {max(split for _, code, _, split in figures if code == 0):.1f}")
     print(f"step_least_ps = {min(steps):.1f}")
     print(f"step_most_ps = {max(steps):.1f}")
+    for row in (SLICE_NEAR_ROW, SLICE_FAR_ROW):
+        print(f"dummy_after_row{row}_ps = {min(lag for read_row, lag in lags if read_row == row):.1f}")
     return 0
 
 

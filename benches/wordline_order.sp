@@ -93,7 +93,7 @@ xwrite2 d_q2 wren wd2 wdb2 vdd 0 twinport_wdriver
 xwrite3 d_q3 wren wd3 wdb3 vdd 0 twinport_wdriver
 
 * tails and reset devices of 4 sense amplifiers
-xsae_load_tail 0 sae 0 0 sg13_lv_nmos w=2u l=0.13u m=4
+xsae_load_tail 0 sae 0 0 sg13_lv_nmos w=4u l=0.13u m=4
 xsae_load_reset_out vdd sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=8
 xsae_load_reset_in vdd sae vdd vdd sg13_lv_pmos w=1u l=0.13u m=8
 

@@ -203,7 +203,7 @@ def sense_codes_deck():
     for word in range(4):
         lines += [f"xrsel_load{word} vdd rsel_n{word} vdd vdd sg13_lv_pmos w=0.8u l=0.13u m=6",
                   f"xwsel_load{word} vdd wsel{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m=6"]
-    lines += ["xsae_load_tail 0 sae 0 0 sg13_lv_nmos w=2u l=0.13u m=3",
+    lines += ["xsae_load_tail 0 sae 0 0 sg13_lv_nmos w=4u l=0.13u m=3",
               "xsae_load_reset_out vdd sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=6",
               "xsae_load_reset_in vdd sae vdd vdd sg13_lv_pmos w=1u l=0.13u m=6"]
     for row in range(ROWS):
@@ -230,7 +230,7 @@ def sense_codes_deck():
     lines += [f".ic v({node})={{vdd}}" for node in precharged]
     lines += [f".ic v({node})=0" for node in ["wlen", "wren"] + [f"wl{row}" for row in range(ROWS)]]
     lines.append(f".ic v(vbn)={BIAS_PRELOAD_V} v(iref)={BIAS_PRELOAD_V}")
-    saved = "v(clk) v(xrowdec.dummy_n) v(sae) v(dl) v(dlb) v(q)"
+    saved = "v(clk) v(xrowdec.dummy_n) v(sae) v(dl) v(dlb) v(q) v(wl0) v(wl15) v(dwl)"
     lines += ["", ".option klu method=gear reltol=1e-4", f".tran 10p {stop:g}n 0 0.1n uic", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}", "run",
               f"wrdata sense_codes.data {saved}", ".endc", ".end"]

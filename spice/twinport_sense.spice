@@ -1,21 +1,22 @@
 * strongarm sense amplifier with output latch
 .subckt twinport_sense dl dlb sae q vddp vss
 
-* tail switch
-xtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u
+* tail switch, twice the width with the wider pair
+xtail tail sae vss vss sg13_lv_nmos w=4u l=0.13u
 
-* input pair, 1.2 um2 each; wide and short for gain in the integration phase, which
-* divides the latch's own offset (2.4/0.25 um with a 1/0.2 um latch gave 18 mV of sigma at tt)
-xin_dl inl dl tail vss sg13_lv_nmos w=6u l=0.2u
-xin_dlb inr dlb tail vss sg13_lv_nmos w=6u l=0.2u
+* input pair, 2.4 um2 each; wide and short for gain in the integration phase, which
+* divides the latch's own offset (2.4/0.25 um with a 1/0.2 um latch gave 18 mV of sigma at tt);
+* at 6/0.2 um with a 3/0.2 um latch the sigma was 5.5 to 7.4 mV at the 1.08 V corners
+xin_dl inl dl tail vss sg13_lv_nmos w=12u l=0.2u
+xin_dlb inr dlb tail vss sg13_lv_nmos w=12u l=0.2u
 
 * cross-coupled pair, outl falls when dl is the higher input
-* three times the area for the latch's share of the offset; at l=0.3u the latch was too
+* the latch doubled with the pair, for its share of the offset; at l=0.3u the latch was too
 * slow to resolve a split within 0.3 mV of its offset at ss in 1.5 ns
-xlat_nl outl outr inl vss sg13_lv_nmos w=3u l=0.2u
-xlat_nr outr outl inr vss sg13_lv_nmos w=3u l=0.2u
-xlat_pl outl outr vddp vddp sg13_lv_pmos w=3u l=0.2u
-xlat_pr outr outl vddp vddp sg13_lv_pmos w=3u l=0.2u
+xlat_nl outl outr inl vss sg13_lv_nmos w=6u l=0.2u
+xlat_nr outr outl inr vss sg13_lv_nmos w=6u l=0.2u
+xlat_pl outl outr vddp vddp sg13_lv_pmos w=6u l=0.2u
+xlat_pr outr outl vddp vddp sg13_lv_pmos w=6u l=0.2u
 
 * reset, outputs and both internal nodes high while sae is low
 * sized with the latch: at 0.5 um a read straight after a read of the other value

@@ -40,9 +40,10 @@ xwsel3 wsel3 col3 wren vddp vss sg13g2_and2_2
 xclk_inv clk_n clk vddp vss sg13g2_inv_2
 
 * arm pulse: high for a delay cell after each rising clock edge, and while reset;
-* long enough to recharge the ramp with its largest trim load at ff, and the access
-* waits for its end
-xclk_delay clk_d clk vddp vss sg13g2_dlygate4sd1_1
+* long enough to recharge the ramp with its largest trim load, and the access waits for
+* its end; with the shortest delay cell the ramp started up to 40 mV low at code 7
+* after the trim units grew, and the top steps shrank at every corner
+xclk_delay clk_d clk vddp vss sg13g2_dlygate4sd3_1
 xclk_d_inv clk_d_n clk_d vddp vss sg13g2_inv_1
 xrst_inv rst rst_n vddp vss sg13g2_inv_1
 xarm arm clk clk_d_n rst vddp vss sg13g2_a21o_2
