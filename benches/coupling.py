@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """coupling: port B writes the inverse into port A's read column on another row while port A reads.
 
-The slice holds the array, both ports' logic, timer, row decoder and delay
-line, the bias mirror and the precharge of every column, with the column
-mux, write driver and sense amplifier of bit 2 drawn on each port and the
-other three bits as lumped loads.
+The slice holds both ports' logic, timer, row decoder and delay line and the
+bias mirror. Bit 2 is drawn on each port: its four columns of the extracted
+array with their wire, precharge, column mux, write driver and sense
+amplifier. The other three bits are lumped loads.
 """
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -28,8 +29,8 @@ SLICE_BIT = 2
 BITS_JUDGED = (SLICE_BIT,)
 OTHER_BITS = [bit for bit in range(BITS) if bit != SLICE_BIT]
 
-# the trim bench's settings: SAE came 20 to 35 ps late there at reltol 1e-3, and at 1e-4
-# a maximum step of 50 ps to 0.5 ns moved no figure by 1 ps or 1 mV
+# reltol 1e-4 is kept because looser settings move the figures. Against it at tt, 3e-4
+# lowered the least split by 1.8 mV and 1e-3 by 8.9 mV, with the window 11 ps later
 OPTIONS = ".option klu method=gear reltol=1e-4"
 MAX_STEP = "0.5n"
 
@@ -40,6 +41,11 @@ IREF_PIN_FF = 1000
 WIRES_FF = {"pre_n": 26, "wlen": 13, "sae": 13, "wren": 13}
 RSEL_FF = WSEL_FF = 13
 SHARED_WIRES_FF = {"vbn": 20, "trim0": 20, "trim1": 20, "trim2": 20}
+
+SLICE_COLUMNS = [column(SLICE_BIT, word) for word in range(WORDS)]
+OTHER_COLUMNS = COLUMNS - len(SLICE_COLUMNS)
+ARRAY_PINS = ([f"wl_{port}{row}" for port in "ab" for row in range(ROWS)]
+              + [f"{line}_{port}{index}" for port in "ab" for line in ("bl", "blb") for index in SLICE_COLUMNS])
 
 
 def port_blocks(port):
@@ -68,7 +74,7 @@ def port_blocks(port):
 def column_blocks(port):
     """Precharge of every column, and the mux, write driver and sense amplifier of the drawn bit."""
     lines = [f"xpre_{port}{index} pre_n_{port} bl_{port}{index} blb_{port}{index} vdd twinport_precharge"
-             for index in range(COLUMNS)]
+             for index in SLICE_COLUMNS]
     bit = SLICE_BIT
     lines.append(f"xmux_{port}{bit} "
                  + " ".join(f"bl_{port}{column(bit, word)} blb_{port}{column(bit, word)}" for word in range(WORDS))
@@ -107,17 +113,86 @@ def wires(port):
     return lines
 
 
-def array_instance():
-    pins = [f"wl_{port}{row}" for port in "ab" for row in range(ROWS)]
-    pins += [f"{line}_{port}{index}" for port in "ab" for line in ("bl", "blb") for index in range(COLUMNS)]
-    pins += ["vdd", "0", "0", "twinport_array"]
-    lines, current = [], "xarray"
-    for pin in pins:
-        if len(current) + len(pin) > 95:
+def extracted_array(netlist):
+    """Device and capacitor lines of twinport_array in the extracted netlist."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        if line.lower().startswith(".subckt twinport_array "):
+            inside = True
+        elif inside and line.lower().startswith(".ends"):
+            return lines
+        elif inside and line and line[0] in "XxCc":
+            lines.append(line.split())
+    raise RuntimeError(f"no extracted twinport_array in {netlist}")
+
+
+def kept(node):
+    cell = re.fullmatch(r"xr\d+c(\d+)_qb?", node)
+    if cell:
+        return int(cell.group(1)) in SLICE_COLUMNS
+    line = re.fullmatch(r"blb?_[ab](\d+)", node)
+    if line:
+        return int(line.group(1)) in SLICE_COLUMNS
+    return True
+
+
+def array_slice(netlist):
+    """The drawn bit's columns of the extracted array, as a subcircuit of their own.
+
+    Their transistors and every capacitor on a kept net are taken as
+    extracted. A capacitor to a net of another column goes to vss.
+    """
+    devices, capacitors = [], {}
+    for fields in extracted_array(netlist):
+        if fields[0][0] in "Xx":
+            if all(kept(node) for node in fields[1:5]):
+                devices.append(" ".join(fields))
+            continue
+        nodes = [node if kept(node) else "vss" for node in fields[1:3]]
+        if nodes[0] == nodes[1] or not (kept(fields[1]) or kept(fields[2])):
+            continue
+        value = float(fields[3].lower().replace("f", "e-15").replace("p", "e-12"))
+        pair = tuple(sorted(nodes))
+        capacitors[pair] = capacitors.get(pair, 0.0) + value
+    expected = 10 * ROWS * len(SLICE_COLUMNS)
+    if len(devices) != expected:
+        raise RuntimeError(f"the extracted slice holds {len(devices)} transistors, not {expected}")
+    lines = wrapped(".subckt twinport_array_slice", ARRAY_PINS + ["vdd", "vssa", "vss"])
+    lines += devices
+    lines += [f"cw{index} {first} {second} {value:.4g}" for index, ((first, second), value)
+              in enumerate(sorted(capacitors.items()))]
+    return lines + [".ends twinport_array_slice"]
+
+
+def wrapped(first, words):
+    lines, current = [], first
+    for word in words:
+        if len(current) + len(word) > 95:
             lines.append(current)
             current = "+"
-        current += " " + pin
+        current += " " + word
     return lines + [current]
+
+
+def array_instance():
+    return wrapped("xarray", ARRAY_PINS + ["vdd", "0", "0", "twinport_array_slice"])
+
+
+def other_columns():
+    """Wordline and precharge gate loads of the columns left out; m sits on kit devices only.
+
+    Each cell puts two pass gates on each of its wordlines, the one on its
+    low node in inversion and the one on its high node off.
+    """
+    count = OTHER_COLUMNS
+    lines = []
+    for port in "ab":
+        for row in range(ROWS):
+            lines += [f"xwl_on_{port}{row} 0 wl_{port}{row} 0 0 sg13_lv_nmos w=0.15u l=0.13u m={count}",
+                      f"xwl_off_{port}{row} vdd wl_{port}{row} vdd 0 sg13_lv_nmos w=0.15u l=0.13u m={count}"]
+        lines += [f"xpre_load_{port} vdd pre_n_{port} vdd vdd sg13_lv_pmos w=0.4u l=0.13u m={2 * count}",
+                  f"xeq_load_{port} vdd pre_n_{port} vdd vdd sg13_lv_pmos w=0.3u l=0.13u m={count}"]
+    return lines
 
 
 def cell_node(row, index):
@@ -127,8 +202,9 @@ def cell_node(row, index):
 
 def preloads(pattern, supply):
     """Cells as the pattern starts, bitlines and driver inputs high, wordlines and enables low, the bias near its level."""
-    lines = [line.replace("xmacro.", "") for line in preload(pattern.initial, supply=supply)]
-    high = [f"{line}_{port}{index}" for port in "ab" for line in ("bl", "blb") for index in range(COLUMNS)]
+    lines = [line.replace("xmacro.", "") for line in preload(pattern.initial, supply=supply)
+             if any(f"c{index}_q)" in line for index in SLICE_COLUMNS)]
+    high = [f"{line}_{port}{index}" for port in "ab" for line in ("bl", "blb") for index in SLICE_COLUMNS]
     high += [f"{line}_{port}{SLICE_BIT}" for port in "ab" for line in ("dl", "dlb")]
     high += [f"xrowdec_{port}.{name}" for port in "ab" for name in [f"wl{row}_n" for row in range(ROWS)] + ["dummy_n"]]
     low = [f"wl_{port}{row}" for port in "ab" for row in range(ROWS)]
@@ -169,7 +245,7 @@ def deck(title, notes, pattern, supply, saved, data):
     vectors = " ".join(f"v({node})" for _, node in saved)
     lines = [title] + [f"* {note}" for note in notes] + [f".include {header}", f".include {netlist}", ""]
     lines += stimulus(pattern, supply) + [""]
-    lines += array_instance() + [""]
+    lines += array_slice(netlist) + [""] + array_instance() + other_columns() + [""]
     for port in "ab":
         lines += [f"* port {port}"] + port_blocks(port) + column_blocks(port) + lumped_bits(port) + wires(port)
         lines.append("")

@@ -12,10 +12,10 @@ OTHER_ROW = WORST_ROW ^ (ROWS - 1)
 PATTERN = 0x5
 CODES = (1, 2)
 
-# port B's bitline fall is placed from one step before port A's precharge release to one
-# step after its SAE, in quarters of that window, so five of the seven land inside it; with
-# the five inside alone, the falls at ss came early enough to miss the late half
-STEPS = range(-1, 6)
+# port B's bitline fall is placed a quarter of port A's window before its precharge release,
+# at a quarter, half and three quarters of the window, and a quarter after its SAE. SAE came
+# up to 24 ps early in the sweep at ss, so no point sits at the window's edges
+STEPS = (-1, 1, 2, 3, 5)
 
 
 def content(initial):
