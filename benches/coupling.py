@@ -29,9 +29,9 @@ SLICE_BIT = 2
 BITS_JUDGED = (SLICE_BIT,)
 OTHER_BITS = [bit for bit in range(BITS) if bit != SLICE_BIT]
 
-# reltol 1e-4 is kept because looser settings move the figures. Against it at tt, 3e-4
-# lowered the least split by 1.8 mV and 1e-3 by 8.9 mV, with the window 11 ps later
-OPTIONS = ".option klu method=gear reltol=1e-4"
+# against reltol 1e-4 at tt, 3e-4 moved SAE by up to 3 ps and the least split by 0.9 mV and
+# cut the sweep from 15.3 to 10.6 CPU minutes; 1e-3 lowered the least split by 8.9 mV
+OPTIONS = ".option klu method=gear reltol=3e-4"
 MAX_STEP = "0.5n"
 
 # 1 pF on the reference pin, as the trim bench has, which ran through where 200 fF

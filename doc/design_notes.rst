@@ -86,6 +86,22 @@ search deck, cut at 14 ns and run by hand, stopped at the same point with
 or 0.2 ns. The trim bench now has 1 pF at the pin. The whole trim at ss then
 ran through in the CI run of commit dc3546c.
 
+On fixed-seed mismatch dies at ss the trim search still stopped about 10 ns
+in on 2 of 3 dies, with the same message, at 1 pF and ``reltol=1e-4``. The
+cause was in the benches' stimulus, not at the pin. Under ``uic`` the sleep
+block replays its wake from 0 V, and the port reset, held by the bench only
+until 2 ns, was then released by the sleep block's own ramp about 10 ns in,
+a self-timed edge of about 1 ns on which ngspice had no breakpoint. The
+failing runs stopped on that edge, with ngspice naming the reference pin.
+The benches now hold RST_N low until
+15 ns before the first input change, so the reset leaves on the pad's own
+50 ps edge after the wake ramps are up, and ngspice places a breakpoint on
+it. A unit test checks the release time of each whole-macro pattern. The
+function bench still needs ``reltol=1e-4``: at ``1e-3`` its transient stopped
+at the wake from standby, about 206 ns in, so the whole-macro benches stay at
+the tighter tolerance. The mismatch-die runs are in section Trim on mismatch
+dies.
+
 Sense-amplifier offset over its budget
 --------------------------------------
 
@@ -738,10 +754,10 @@ words, in turn. In each cycle port B writes the inverse into word 3 of
 another row, which held port A's word, so every write flips its cells. The
 cells are checked 9 ns after each write. Port B's write driver pulls at go,
 before port A's wordline rises, so port B's edge is delayed to place its
-bitline fall rather than its clock. The fall lands at seven points a quarter
-of port A's sensing window apart, from a quarter before the precharge
-release to a quarter after SAE, with the window taken from the read
-transient. A sweep that misses either half of the window can show wrong
+bitline fall rather than its clock. The fall lands at five points, a quarter of port A's sensing window
+before its precharge release, at a quarter, half and three quarters of the
+window, and a quarter after its SAE, with the window taken from a short
+transient of its own. A sweep that misses either half of the window can show wrong
 bits but not their absence, so it then prints no figure and the row fails.
 A five-point sweep inside the window alone was tried in the CI run of commit
 14a2531: at ss the falls came up to 100 ps earlier than the read transient
@@ -763,6 +779,22 @@ With code 1 a full step after code 0 (tries d and e of the section Sense
 timing that trims), every bit was right at every corner in the CI run of
 commit dc3546c. The least split at SAE over the sweep was -4.16 mV at ss,
 1.39 mV at sf and fs, 28.4 mV at tt and 72.4 mV at ff.
+
+The sweep ran inside the trim bench as three whole-macro transients side by
+side, which took 17 to 21 CPU minutes a corner and more cores than the
+sign-off counted (section Time of the CI run). It is now a bench of its own
+on a slice of the macro: both ports' logic, timer, row decoder and delay
+line, the bias mirror, and bit 2 drawn in full on each port, which is its
+four columns cut from the extracted array with their wire, precharge,
+column mux, write driver and amplifier. The other three bits of each port
+are lumped as the gate load that they put on the wordlines and the shared
+nets. At tt the slice read every bit right, with a least split of 54.6 mV
+at SAE, in 2.6 CPU minutes for the window and 15.3 for the sweep at
+``reltol=1e-4`` (``signoff sim`` of the coupling bench, commit 8fbb166).
+The same sweep deck at ``3e-4`` took 10.6 CPU minutes, read every bit right,
+and gave a least split of 53.7 mV with every SAE within 3 ps, while ``1e-3``
+had lowered the least split by 8.9 mV in an earlier run. The bench runs at
+``3e-4``.
 
 Crossings
 ---------
@@ -1177,6 +1209,26 @@ dummy row gate at code 0, against the block run's 94.3 ps), and at ff that
 spread alone, at the model's 1.6 mV a ps, is the 7.6 mV by which the model
 trails at code 0. At ss code 0 fires SAE 15 ps before row 15's wordline
 reaches half supply, and code 1 25 ps after it.
+
+Demo against the function deck
+------------------------------
+
+``make demo`` on a fresh clone ran the function bench at tt for 12.5
+minutes and then stopped, because the function deck had begun to write the
+wordlines, precharge gates and SAE nets beside the pins while the demo's
+loader still expected the pins alone. The deck's saved nets and the loaders
+of the read-back and the demo now come from one list, and a unit test feeds
+the demo's loader the header that the committed function deck writes.
+
+Wordline load of the edge rows
+------------------------------
+
+The first drawn array put the VSS rail of the tap rows beside port A's
+wordline of the edge rows, so row 15's port B wordline carried 34.0 fF
+against 37.0 fF on port A's (array bench, extracted). The rail now sits
+where both wordlines of an edge row see it alike, and the array bench
+measures both wordlines of row 15, with the row wordline_cap_balance at
+0.998.
 
 Time of the CI run
 ------------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work started, and again from the
 specification and the plan alone (cases C1 to C3). The first cut was then
 read as a netlist and its typical run repeated (F1 to F7), and the planned
-change of the sense timing was read once more (G1 to G3). The table gives the
+change of the sense timing was read once more (G1 to G3). The trim, the
+balance of the bitlines and the model were read after the array was drawn
+(H1 to H7). The table gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet is covered by a row
 of the pending list, named in the last column.
@@ -212,3 +214,63 @@ of the pending list, named in the last column.
        after the next rising edge or by reset; the wordline close and the
        access clear come from it.
      - iref_ramp bench, row iref_sae_once
+   * - H1
+     - A die with no offset passes the trim at code 0 and keeps code 1 at
+       every corner, where the split at SAE was 0.75 to 5.95 mV at the 1.08 V
+       corners against offset sigmas of 5.5 to 7.4 mV.
+     - breaks split over offset sigma
+     - Code 1 must carry six sigmas: code 0 at 10 mV or less, steps near
+       40 ps at every corner, an amplifier offset of 5 mV or less and a faster
+       wordline rise. The amplifier, wordline drivers, ramp current and start
+       of the delay line were changed, and the attempts are in the design
+       notes, section Split over offset sigma.
+     - sense_codes bench (code 0 split, steps, split per code); sa_offset
+       bench; goal split_over_offset_sigma, pending while below 6
+   * - H2
+     - split_balance compared reads with different histories (0.711 at tt),
+       where the array's four read paths match within 0.7%.
+     - breaks split balance
+     - After trim both ports read one row in one cycle, each word straight
+       after a read of the other word, and the balance is taken over those
+       four splits; the reads beside the other port's write stay in bl_split.
+     - trim bench (split_balance, and history_balance, a stretch row for the
+       spread between reads after a read and after a write)
+   * - H3
+     - The model bench ran outside CI, so model_agreement was never measured
+       there.
+     - breaks model agreement
+     - Not built yet: the model bench moves into the sign-off configuration
+       against a read-path slice.
+     - pending row model_agreement
+   * - H4
+     - The model takes its read current with both wordlines high while its
+       reference read had the other port idle.
+     - breaks model agreement
+     - Not built yet: model and reference read in one state, with port B's
+       wordline up on the same row.
+     - pending row model_agreement
+   * - H5
+     - A start from the far end of the dummy wordline would put code 0 at
+       30 to 55 mV, and the dummy wordline was lighter than a drawn row.
+     - costs margin
+     - The start stays beside the WLEN buffer. The dummy wordline carries
+       four 8 fF loads, the load of an extracted row.
+     - sense_code0_early; sense_codes bench prints the dummy wordline's far
+       end against rows 0 and 15 (dummy_after_row0_ps, dummy_after_row15_ps)
+   * - H6
+     - The trim bench's coupling sweep ran three transients beside the
+       sign-off's own jobs, and CI time was undercounted.
+     - costs CI time
+     - The coupling sweep is a bench of its own on a slice of the macro with
+       one bit's columns drawn, one ngspice run at a time, and each bench's
+       budget is at least twice its time in a whole CI run.
+     - coupling bench (coupling_errors); CI wall time in the README
+   * - H7
+     - The whole-macro transient stopped at the reference pin on mismatch
+       dies at ss.
+     - breaks the trim on real dies
+     - The bench's port reset was released by the replayed wake ramp, an
+       edge with no breakpoint; the reset now follows the pad's own edge,
+       15 ns before the first input change.
+     - tests/test_reset_release.py; trim bench on mismatch dies at ss and fs
+       (design notes, section Trim on mismatch dies)
