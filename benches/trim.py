@@ -39,11 +39,10 @@ NEIGHBOUR_WORD = 2
 PATTERN = 0x5
 
 # At reltol=1e-3, SAE came 20 to 35 ps late against reltol=1e-4 or a 10 ps step,
-# about one trim code, and the search at ss stopped on a timestep too small at
-# iref. At 1e-4 a maximum step of 50 ps to 0.5 ns moves no figure by 1 ps or 1 mV.
+# about one trim code. At 1e-4 a maximum step of 50 ps to 0.5 ns moves no figure
+# by 1 ps or 1 mV, while 3e-4 raised the split at ss by 1 mV, so the tolerance stays
 OPTIONS = ".option klu method=gear reltol=1e-4"
-MAX_STEP = "0.2n"
-SEARCH_MAX_STEP = "0.5n"
+MAX_STEP = "0.5n"
 
 # the search at ss stopped on a too-small time step at the reference pin 10 ns into the
 # power-up with 200 fF there (CI run of commit 1b2e2f3), as the leakage bench's wake did;
@@ -149,7 +148,7 @@ def saved(with_lines):
     return " ".join(f"v({name})" for name in probes(with_lines))
 
 
-def deck(title, notes, pattern, supply, control, max_step=MAX_STEP):
+def deck(title, notes, pattern, supply, control):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = [title] + [f"* {note}" for note in notes] + [
@@ -158,7 +157,7 @@ def deck(title, notes, pattern, supply, control, max_step=MAX_STEP):
     lines.append("")
     lines += preload(pattern.initial, supply=supply)
     lines += power_up(supply=supply)
-    lines += ["", OPTIONS, f".tran 50p {pattern.stop_ns:.1f}n 0 {max_step} uic"]
+    lines += ["", OPTIONS, f".tran 50p {pattern.stop_ns:.1f}n 0 {MAX_STEP} uic"]
     lines += control + [".end"]
     return "\n".join(lines) + "\n"
 
@@ -199,7 +198,7 @@ def search(folder):
                 ["wrong Q bits per code, TRIM stepped up between groups on row 15 word 3, both ports",
                  "run by benches/trim.py in ngspice -p, paused after each code and stopped at the first pass",
                  "every corner, one sample; 5 CPU minutes to code 0 and about 4.5 more a code at ss"],
-                pattern, f"{TRIM_VDD}", [], SEARCH_MAX_STEP)
+                pattern, f"{TRIM_VDD}", [])
     (folder / "search.sp").write_text(text)
     errors = {}
     before = cpu_minutes()
