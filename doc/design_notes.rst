@@ -610,6 +610,23 @@ alone, not on the array's paths, whose four read currents match within 0.7%
 on the extracted array (array bench). split_balance stays in the pending
 list with these attempts.
 
+The reads above compare one port's read after a read with the other port's
+read after a write, so the history of each read, not the array, set the
+balance. The trim bench's read at the kept code now has both ports read row
+15 word 3 in one cycle, the 0 word straight after a read of the 1 word and
+the 1 word straight after a read of the 0 word, and split_balance is the
+lowest over the highest of those four splits at each port's SAE. The reads
+beside the other port's write of the same row stay among the judged reads
+whose lowest split is split_mv, and history_balance prints the spread
+between one port's reads after a read and after a write.
+With that pattern (``signoff sim`` of the trim bench at tt, commit 1775673,
+extracted array, 2026-12-23) the kept code is 1 and the four splits are
+30.8 mV (bl_a), 30.1 mV (blb_a), 29.2 mV (bl_b) and 29.9 mV (blb_b), a
+balance of 0.9495 against the 0.95 of the specification, with
+history_balance 0.9228. Port B's splits sit about 1 mV below port A's at the
+same code, which is about one picosecond of SAE against the wordline at
+the bitlines' slope.
+
 Trim search without a read after a read
 ---------------------------------------
 
