@@ -13,12 +13,26 @@ xgate_nr gate_s rd vss vss sg13_lv_nmos w=1u l=0.13u
 * tracking stages: a narrow pmos rise, then a two-high nmos stack like the cell's read
 * path, each on its own small load; they slow with the wordline driver and the cell at
 * ss and cold, where the ramp alone left code 0 ahead of the split's onset (0.75 mV at
-* ss against 6 at fs); 0.9 um sets code 0 at 10 mV or less at every corner
+* ss against 6 at fs)
 xtrack_p1 track1 start_n vddp vddp sg13_lv_pmos w=0.9u l=0.13u
 xtrack_n1 track1 start_n vss vss sg13_lv_nmos w=0.6u l=0.13u
 xtrack_p2 track2 track1 vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xtrack_na track2 track1 track_s vss sg13_lv_nmos w=0.9u l=0.13u
-xtrack_nb track_s vddp vss vss sg13_lv_nmos w=0.9u l=0.13u
+
+* foot of the stack: a narrow device that is always on, beside a wide one whose gate
+* sits a pmos threshold below the supply; the wide one is nearly off where both
+* thresholds are high (ss, cold) and carries the stage at ff and hot, so the stage slows
+* where the wordline and the pass gate are slowest; with a plain 0.9 um foot code 0 came
+* near 1 mV at ss and 9 mV at ff, and 0.45 um sets it near 8 mV at both
+xtrack_nb track_s vddp vss vss sg13_lv_nmos w=0.45u l=0.13u
+xtrack_nc track_s vp vss vss sg13_lv_nmos w=3u l=0.13u
+
+* gate of the wide foot, a pmos diode on a quarter of IREF; with no IREF it rises to
+* near the supply and the stage runs at full speed
+xvp_diode vp vp vddp vddp sg13_lv_pmos w=0.5u l=0.5u
+xvp_sink vp vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* start
 xstart_p start track2 vddp vddp sg13_lv_pmos w=1.5u l=0.13u
 xstart_n start track2 vss vss sg13_lv_nmos w=0.6u l=0.13u
 
