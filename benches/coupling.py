@@ -92,7 +92,7 @@ def lumped_bits(port):
     count = len(OTHER_BITS)
     lines = []
     for word in range(WORDS):
-        lines += [f"xrsel_load_{port}{word} vdd rsel_n_{port}{word} vdd vdd sg13_lv_pmos w=0.8u l=0.13u m={2 * count}",
+        lines += [f"xrsel_load_{port}{word} vdd rsel_n_{port}{word} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={2 * count}",
                   f"xwsel_load_{port}{word} vdd wsel_{port}{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m={2 * count}"]
     lines += [f"xsae_load_tail_{port} 0 sae_{port} 0 0 sg13_lv_nmos w=2u l=0.13u m={count}",
               f"xsae_load_out_{port} vdd sae_{port} vdd vdd sg13_lv_pmos w=1.5u l=0.13u m={2 * count}",

@@ -272,7 +272,7 @@ def timing_deck(pattern):
               "xsae_reset_out vdd sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=8",
               "xsae_reset_in vdd sae vdd vdd sg13_lv_pmos w=1u l=0.13u m=8"]
     for word in range(4):
-        lines += [f"xrsel_load{word} vdd rsel_n{word} vdd vdd sg13_lv_pmos w=0.8u l=0.13u m=8",
+        lines += [f"xrsel_load{word} vdd rsel_n{word} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m=8",
                   f"xwsel_load{word} vdd wsel{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m=8"]
     for row in range(ROWS):
         lines += [f"xwl{row}_load vdd wl{row} 0 0 sg13_lv_nmos w=0.15u l=0.13u m=32", f"cwl{row} wl{row} 0 32f"]

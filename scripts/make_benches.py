@@ -198,7 +198,7 @@ def sense_codes_deck():
               f"xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u m={2 * SLICE_OTHER_COLUMNS}",
               f"xeq_load vdd pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u m={SLICE_OTHER_COLUMNS}"]
     for word in range(4):
-        lines += [f"xrsel_load{word} vdd rsel_n{word} vdd vdd sg13_lv_pmos w=0.8u l=0.13u m=6",
+        lines += [f"xrsel_load{word} vdd rsel_n{word} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m=6",
                   f"xwsel_load{word} vdd wsel{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m=6"]
     lines += ["xsae_load_tail 0 sae 0 0 sg13_lv_nmos w=4u l=0.13u m=3",
               "xsae_load_reset_out vdd sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=6",

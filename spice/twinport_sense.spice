@@ -13,10 +13,11 @@ xin_dlb inr dlb tail vss sg13_lv_nmos w=12u l=0.2u
 * cross-coupled pair, outl falls when dl is the higher input
 * the latch doubled with the pair, for its share of the offset; at l=0.3u the latch was too
 * slow to resolve a split within 0.3 mV of its offset at ss in 1.5 ns
-xlat_nl outl outr inl vss sg13_lv_nmos w=6u l=0.2u
-xlat_nr outr outl inr vss sg13_lv_nmos w=6u l=0.2u
-xlat_pl outl outr vddp vddp sg13_lv_pmos w=6u l=0.2u
-xlat_pr outr outl vddp vddp sg13_lv_pmos w=6u l=0.2u
+* 8 um takes back the offset that the wider mux adds at fs (5.15 to 4.74 mV)
+xlat_nl outl outr inl vss sg13_lv_nmos w=8u l=0.2u
+xlat_nr outr outl inr vss sg13_lv_nmos w=8u l=0.2u
+xlat_pl outl outr vddp vddp sg13_lv_pmos w=8u l=0.2u
+xlat_pr outr outl vddp vddp sg13_lv_pmos w=8u l=0.2u
 
 * reset, outputs and both internal nodes high while sae is low
 * sized with the latch: at 0.5 um a read straight after a read of the other value
