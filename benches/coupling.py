@@ -40,7 +40,7 @@ IREF_PIN_FF = 1000
 
 WIRES_FF = {"pre_n": 26, "wlen": 13, "sae": 13, "wren": 13}
 RSEL_FF = WSEL_FF = 13
-SHARED_WIRES_FF = {"vbn": 20, "trim0": 20, "trim1": 20, "trim2": 20}
+SHARED_WIRES_FF = {"vbn_a": 10, "vbn_b": 10, "trim0": 20, "trim1": 20, "trim2": 20}
 
 SLICE_COLUMNS = [column(SLICE_BIT, word) for word in range(WORDS)]
 OTHER_COLUMNS = COLUMNS - len(SLICE_COLUMNS)
@@ -66,7 +66,7 @@ def port_blocks(port):
         + f" wren_{port} clk_n_{port} arm_{port} clr_n_{port} vdd 0 twinport_timer",
         f"xrowdec_{port} " + " ".join(f"row_{port}{bit}" for bit in range(3, -1, -1))
         + f" wlen_{port} 0 {rows} dwl_{port} vdd 0 twinport_rowdec",
-        f"xdelay_{port} wl_on_{port} we_q_{port} clk_n_{port} arm_{port} trim2 trim1 trim0 vbn sae_{port} "
+        f"xdelay_{port} wl_on_{port} we_q_{port} clk_n_{port} arm_{port} trim2 trim1 trim0 vbn_{port} sae_{port} "
         f"done_{port} vdd 0 twinport_delay",
     ]
 
@@ -211,13 +211,13 @@ def preloads(pattern, supply):
     low += [f"{name}_{port}" for port in "ab" for name in ("pre_n", "wlen", "wren")]
     lines += [f".ic v({node})={supply}" for node in high]
     lines += [f".ic v({node})=0" for node in low]
-    lines += [f".ic v(iref)={BIAS_PRELOAD_V} v(vbn)={BIAS_PRELOAD_V}"]
+    lines += [f".ic v(iref)={BIAS_PRELOAD_V} v(vbn_a)={BIAS_PRELOAD_V} v(vbn_b)={BIAS_PRELOAD_V}"]
     return lines
 
 
 def stimulus(pattern, supply):
     lines = [f"vdd vdd 0 {supply}", "iref 0 iref dc 10u", "riref iref 0 10meg", f"ciref iref 0 {IREF_PIN_FF}f",
-             "xbias iref vbn 0 twinport_bias"]
+             "xbias iref vbn_a vbn_b 0 twinport_bias"]
     for bit in range(3):
         points = [(time_ns, supply if (code >> bit) & 1 else "0") for time_ns, code in pattern.trim_steps]
         lines += source(f"trim{bit}", points)

@@ -249,7 +249,7 @@ def timing_deck(pattern):
         "port logic, timer, row decoder, delay line and bias as in the top netlist, the array's load lumped",
         "a settling read, then rows 0 and 15 of word 3 at each code; benches/model.py takes both from the dummy row gate"])
     lines += ["vdd vdd 0 {vdd}", "iref 0 iref dc 10u", "riref iref 0 10meg",
-              f"ciref iref 0 {trim_bench.IREF_PIN_FF}f", "xbias iref vbn 0 twinport_bias", "cvbn vbn 0 20f"]
+              f"ciref iref 0 {trim_bench.IREF_PIN_FF}f", "xbias iref vbn vbn_b 0 twinport_bias", "cvbn vbn 0 10f", "cvbn_b vbn_b 0 10f"]
     for bit in range(3):
         lines += source(f"trim{bit}", [(time, "{vdd}" if (code >> bit) & 1 else "0")
                                        for time, code in pattern.trim_steps])
@@ -282,7 +282,7 @@ def timing_deck(pattern):
         lines += [f"crsel_n{word} rsel_n{word} 0 13f", f"cwsel{word} wsel{word} 0 13f"]
     lines += [f".ic v(xrowdec.wl{row}_n)={{vdd}} v(wl{row})=0" for row in range(ROWS)]
     lines += [".ic v(xrowdec.dummy_n)={vdd} v(pre_n)={vdd} v(wlen)=0 v(wren)=0",
-              f".ic v(vbn)={BIAS_PRELOAD_V} v(iref)={BIAS_PRELOAD_V}"]
+              f".ic v(vbn)={BIAS_PRELOAD_V} v(vbn_b)={BIAS_PRELOAD_V} v(iref)={BIAS_PRELOAD_V}"]
     saved = f"v(clka) v(xrowdec.dummy_n) v(dwl) v(wl{ROW}) v(sae)"
     lines += [".option klu method=gear reltol=1e-4", f".tran 10p {pattern.stop_ns:.1f}n 0 0.1n uic", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}", "run",

@@ -11,8 +11,9 @@ vdd vdd 0 {vdd}
 iref 0 iref dc 10u
 riref iref 0 10meg
 ciref iref 0 200f
-xbias iref vbn 0 twinport_bias
-cvbn vbn 0 20f
+xbias iref vbn vbn_b 0 twinport_bias
+cvbn vbn 0 10f
+cvbn_b vbn_b 0 10f
 vtrim trim_src 0 dc {vdd}
 rtrim0 trim_src trim0 100
 rtrim1 trim_src trim1 100

@@ -165,7 +165,7 @@ def sense_codes_deck():
              "* delay from the dummy row gate to SAE and the split at the sense amplifier gates at",
              "* SAE for each code, and the steps between codes; every corner, 4 CPU minutes", "",
              "vdd vdd 0 {vdd}", "iref 0 iref dc 10u", "riref iref 0 10meg", "ciref iref 0 200f",
-             "xbias iref vbn 0 twinport_bias", "cvbn vbn 0 20f"]
+             "xbias iref vbn vbn_b 0 twinport_bias", "cvbn vbn 0 10f", "cvbn_b vbn_b 0 10f"]
     for bit in range(3):
         lines.append(f"vtrim{bit} trim{bit} 0 pwl({stepped(codes, bit_level(bit))})")
     lines += ["vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})", "vclamp clamp 0 dc 0",
@@ -227,7 +227,7 @@ def sense_codes_deck():
     precharged += [f"xrowdec.wl{row}_n" for row in range(ROWS)]
     lines += [f".ic v({node})={{vdd}}" for node in precharged]
     lines += [f".ic v({node})=0" for node in ["wlen", "wren"] + [f"wl{row}" for row in range(ROWS)]]
-    lines.append(f".ic v(vbn)={BIAS_PRELOAD_V} v(iref)={BIAS_PRELOAD_V}")
+    lines.append(f".ic v(vbn)={BIAS_PRELOAD_V} v(vbn_b)={BIAS_PRELOAD_V} v(iref)={BIAS_PRELOAD_V}")
     saved = "v(clk) v(xrowdec.dummy_n) v(sae) v(dl) v(dlb) v(q) v(wl0) v(wl15) v(dwl)"
     lines += ["", ".option klu method=gear reltol=1e-4", f".tran 10p {stop:g}n 0 0.1n uic", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}", "run",

@@ -237,7 +237,7 @@ def extracted_netlist(path, cells_per_row=16):
                 lines.append(f"X{count} {cell}_{first} {cell}_{second} {source} vss sg13_lv_nmos w=0.3u")
                 count += 1
     lines += ["Cw0 bl_a11 bl_a12 1e-16", "Cw1 bl_a11 bl_b11 2e-17", "Cw2 bl_a11 vss 8e-15", "Cw3 bl_a11 vss 1e-15",
-              "Cw4 bl_a7 bl_a6 5e-17", "Cw5 wl_a3 xr3c0_q 3e-17", ".ends", ".subckt twinport_bias iref vbn vss", ".ends"]
+              "Cw4 bl_a7 bl_a6 5e-17", "Cw5 wl_a3 xr3c0_q 3e-17", ".ends", ".subckt twinport_bias iref vbn_a vbn_b vss", ".ends"]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -258,6 +258,6 @@ def test_array_slice_of_a_short_array_fails(tmp_path):
 
 
 def test_netlist_without_the_array_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(".subckt twinport_bias iref vbn vss\n.ends\n")
+    (tmp_path / "cells.spice").write_text(".subckt twinport_bias iref vbn_a vbn_b vss\n.ends\n")
     with pytest.raises(RuntimeError):
         bench.array_slice(tmp_path / "cells.spice")

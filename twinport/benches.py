@@ -96,9 +96,10 @@ def leakage_pattern():
 
 
 # sense_codes: reads of port a's slice bench, one clock period apart from the first edge;
-# the bias preload settles from 0.38 V to 0.47 V at ss within 20 ns of the bench's start, and a
-# read at 15 ns still fired SAE 28 ps late there, so the first edge waits for it
-CODES_FIRST_NS = 20.0
+# vbn drops from its preload to about 0.05 V at the uic start, and with a filter for each port
+# the mirror takes it back to within 1 mV of 0.473 V only after 45 ns at ss, where a code 0 read
+# at 30 ns had fired SAE 14 ps late, so the first edge waits as long as the macro's power-up
+CODES_FIRST_NS = 50.0
 SLICE_NEAR_ROW, SLICE_FAR_ROW = 0, ROWS - 1
 
 

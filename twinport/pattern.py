@@ -15,7 +15,7 @@ POWER_UP_NS = 50.0
 # ramps are up and the release follows the pad's own edge
 RESET_LEAD_NS = 15.0
 RESET_EARLIEST_NS = 2.0
-# near the mirror diode at 10 uA; vbn loses its preload to the internal gate nodes on it at
+# near the mirror diode at 10 uA; each vbn loses its preload to the internal gate nodes on it at
 # the uic start and comes back through the filter within about 10 ns
 BIAS_PRELOAD_V = 0.5
 ROWS, WORDS, BITS = 16, 4, 4
@@ -247,7 +247,7 @@ def power_up(supply="{vdd}", bias=BIAS_PRELOAD_V):
                                                 "xsleep.ramp2", "xsleep.foot_on"})]
     lines += [f".ic v(xmacro.{node})=0" for node in sorted(
         idle_nodes() | {"vssa", "clamp", "xsleep.head_off", "xsleep.ramp2_off"})]
-    lines += [f".ic v(iref)={bias}", f".ic v(xmacro.vbn)={bias}"]
+    lines += [f".ic v(iref)={bias}", f".ic v(xmacro.vbn_a)={bias}", f".ic v(xmacro.vbn_b)={bias}"]
     return lines
 
 
@@ -256,7 +256,7 @@ def asleep(supply="{vdd}", vddp="0", vssa="0.25"):
     lines = [f".ic v(xmacro.{node})={supply}" for node in sorted(
         precharged_nodes() | {"clamp", "xsleep.head_off", "xsleep.ramp2_off", "xsleep.head_mid"})]
     lines += [f".ic v(xmacro.{node})=0" for node in sorted(
-        idle_nodes() | {"rst_n_int", "xsleep.awake", "xsleep.foot_on", "xsleep.ramp1", "xsleep.ramp2", "vbn"})]
+        idle_nodes() | {"rst_n_int", "xsleep.awake", "xsleep.foot_on", "xsleep.ramp1", "xsleep.ramp2", "vbn_a", "vbn_b"})]
     lines += [f".ic v(xmacro.{node})={vddp}" for node in sorted(driver_inputs() | {"vddp"})]
     lines += [f".ic v(xmacro.vssa)={vssa}", ".ic v(iref)=0"]
     return lines
