@@ -98,9 +98,14 @@ The benches now hold RST_N low until
 50 ps edge after the wake ramps are up, and ngspice places a breakpoint on
 it. A unit test checks the release time of each whole-macro pattern. The
 function bench still needs ``reltol=1e-4``: at ``1e-3`` its transient stopped
-at the wake from standby, about 206 ns in, so the whole-macro benches stay at
-the tighter tolerance. The mismatch-die runs are in section Trim on mismatch
-dies.
+at the wake from standby, about 206 ns in. With a 0.5 ns maximum step it
+stopped there at ss at both ``3e-4`` and ``1e-4``, with 200 fF or 1 pF at
+the pin (``signoff sim`` of commit b7b7578, 205.7 ns), so the generator's
+whole-macro decks keep their 0.2 ns step. The iref_ramp bench runs
+at ``3e-4``, which read every bit right with SAE once a read at tt in 8
+minutes against 12 at ``1e-4``. The trim bench stays at ``1e-4``, because
+``3e-4`` raised its split at SAE at ss by 1 mV. The mismatch-die runs are in
+section Trim on mismatch dies.
 
 Sense-amplifier offset over its budget
 --------------------------------------
@@ -627,6 +632,13 @@ history_balance 0.9228. Port B's splits sit about 1 mV below port A's at the
 same code, which is about one picosecond of SAE against the wordline at
 the bitlines' slope.
 
+With a bias filter for each port's delay line (section Split over offset
+sigma, attempt 3), which stopped one port's ramp from moving the other's SAE,
+the kept code at tt is still 1 and the four splits are 47.5 mV (bl_a),
+46.7 mV (blb_a), 45.7 mV (bl_b) and 46.6 mV (blb_b), a balance of 0.9617,
+with history_balance 0.9530 (``signoff sim`` of the trim bench at tt, commit
+b7b7578, 2026-12-24).
+
 Trim search without a read after a read
 ---------------------------------------
 
@@ -665,69 +677,166 @@ Split over offset sigma
 -----------------------
 
 The goal divides the lowest split at SAE after trim by the amplifier's
-offset sigma at each corner. The trim keeps the first passing code plus one
-step, and the trim bench's die has no offset, so the kept split is what one
-step adds after the first code that reads right. Attempts so far:
+offset sigma at each corner. An amplifier with no offset resolves any split
+that has the right sign, including the split that forms while it decides,
+so the trim bench's die, which has no offset, passes at code 0 and keeps
+code 1 at every corner. The split at code 1 on the whole macro must
+therefore reach six sigmas, and code 0 must stay at 10 mV or less
+(sense_code0_early), so that a die whose worst amplifier has a larger offset
+fails code 0 and the trim acts. The pending row trim_code0_ss, which asked
+code 0 to fail at ss on the trim bench's die, was dropped for the same
+reason: a die with no offset cannot fail code 0 while its split has the
+right sign. The corners read at 1.08 V bind.
 
-1. The amplifier was resized (section Sense-amplifier offset over its
-   budget), which brought the sigma from 13.6 to 22.6 mV down to 6.1 to
-   11.1 mV.
-2. The search was made to read each value straight after the other
-   (section Trim search without a read after a read), so that the first
-   pass falls at a code where the weakest read is right.
+Before the review of the trim, the amplifier was resized (section
+Sense-amplifier offset over its budget), the search was made to read each
+value straight after the other (section Trim search without a read after a
+read), and the delay line was given MIM trim units and a stronger arm
+device. None of them raised the kept split, which was 0.75 mV at ss, 5.50 at
+sf and 5.95 at fs against sigmas of 5.53, 6.49 and 7.41 mV (CI run of commit
+dc3546c), a lowest ratio of 0.14.
 
-Neither raised the kept split. The larger amplifier integrates the split
-longer before its latch decides, so a die with no offset now reads right
-at code 0 at every corner, with SAE ahead of the bitlines at ss, sf and fs,
-and the trim keeps code 1. The split at SAE at code 1 was then near 0 mV at
-ss, sf and fs (-0.49 to -0.24 mV in the CI run of commit f81a168), and the
-goal was below 0.
+Three attempts followed, each measured with ``signoff sim`` at 1.08 V on the
+extracted array:
 
-3. The delay line was given MIM trim units and a stronger arm device
-   (tries d and e of the section Sense timing that trims), so that code 1
-   fires a full step after code 0 at every corner. At ss that step had been
-   a few picoseconds. In the CI run of commit dc3546c the trim still first
-   passes at code 0 and keeps code 1 at every corner, and the split at SAE
-   there is:
+1. Tracking start stages in the delay line, twice the ramp current and
+   trim units, a wider amplifier pair (12 um) and latch, a stronger SAE
+   inverter and wordline drivers, and the load of an extracted row on the
+   dummy wordline (commit 918fb9f). The sigma fell to 4.08, 4.60 and 4.86 mV
+   at ss, sf and fs, but code 0 still fired at 1.4 mV of split at ss, and
+   the trim bench's split at code 1 was 4.57 mV there, a ratio of 1.12.
+2. A threshold-biased foot on the second tracking stage (commit 79ac7ed):
+   a 3 um device whose gate sits one PMOS threshold below the supply, set
+   by a diode and a quarter-IREF sink, so the stage slows where both
+   thresholds are high. Code 0 moved 27 ps later at ss, 15 at sf, 5 at fs
+   and 3 ps earlier at ff, and the slice's code 1 rose to 26.4 mV at ss.
+   The read mux pass devices went from 0.8 to 1.2 um, because at SAE the
+   amplifier saw a third of the bitline split, with the latch at 8 um to
+   hold the sigma at fs (commit 452bbbd). The trim bench's split at code 1
+   at ss was 15.9 mV, still 10 mV below the slice. Resizing the delay
+   line's gates or its SAE inverter, switched or fixed caps on the ramp's
+   tail, a series device on the ramp and a detector merged into the start
+   were all tried in hand runs of the slice and dropped: each either moved
+   code 0 at ff as much as at ss or left the ramp's slow last stretch, which
+   sets the fixed part of code 0, as it was. A 1.6 um mux raised the sigma
+   at fs to 5.53 mV.
+3. A bias filter for each port (commit b7b7578). Both delay lines had
+   shared vbn, and each ramp's start kicked it up through its starving
+   device, by 15 mV for one port and 30 mV when both ports read in one
+   cycle, so SAE came 18 ps earlier against the wordline on the trim
+   bench's reads of one row from both ports than on a read of one port
+   alone. The same read with an ideal 5 pF on vbn gave 24.5 mV at ss. With
+   a filter for each port, the trim bench's split at code 1 is 22.85 mV at
+   ss, 24.81 at sf and 25.04 at fs.
+
+The split at SAE against code on the sense_codes slice at 1.08 V, the lower
+of the reads of rows 0 and 15 (``signoff sim``, commit b7b7578, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - ss (mV)
+     - sf (mV)
+     - fs (mV)
+     - tt (mV)
+     - ff (mV)
+   * - 0
+     - 6.9
+     - 8.7
+     - 7.8
+     - 8.1
+     - 7.2
+   * - 1
+     - 28.2
+     - 28.5
+     - 27.4
+     - 28.9
+     - 23.9
+   * - 2
+     - 57.0
+     - 55.9
+     - 55.7
+     - 57.4
+     - 48.7
+   * - 3
+     - 89.2
+     - 85.8
+     - 88.0
+     - 89.2
+     - 77.1
+   * - 4
+     - 119.1
+     - 113.8
+     - 121.6
+     - 120.2
+     - 106.7
+   * - 5
+     - 151.1
+     - 142.5
+     - 156.2
+     - 153.3
+     - 136.3
+   * - 6
+     - 180.3
+     - 168.9
+     - 188.0
+     - 183.4
+     - 165.5
+   * - 7
+     - 210.3
+     - 196.6
+     - 220.9
+     - 213.5
+     - 194.1
+   * - Steps (ps)
+     - 36.7 to 39.6
+     - 28.7 to 30.6
+     - 29.1 to 31.0
+     - 28.6 to 31.2
+     - 22.6 to 23.8
+
+The kept split on the whole macro against the sigma of 40 amplifier
+samples (sa_offset bench, ``signoff sim`` of commit 452bbbd at ss, sf and fs
+and of commit b7b7578 at tt and ff, whose amplifier and mux are the same):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Split at SAE, code 1 (mV)
-     - Offset sigma, 40 samples (mV)
+     - Offset sigma (mV)
      - Ratio
-   * - ss
-     - 0.75
-     - 5.53
-     - 0.14
-   * - sf
-     - 5.50
-     - 6.49
-     - 0.85
-   * - fs
-     - 5.95
-     - 7.41
-     - 0.80
-   * - tt
-     - 31.2
-     - 7.56
-     - 4.13
-   * - ff
-     - 67.6
-     - 10.29
-     - 6.57
+   * - ss, 1.08 V
+     - 22.85
+     - 3.65
+     - 6.26
+   * - sf, 1.08 V
+     - 24.81
+     - 4.19
+     - 5.92
+   * - fs, 1.08 V
+     - 25.04
+     - 4.74
+     - 5.28
+   * - tt, 1.2 V
+     - 44.11
+     - 4.82
+     - 9.15
+   * - ff, 1.32 V
+     - 58.58
+     - 6.81
+     - 8.60
 
-The goal is met at ff alone. It is out of reach at the slow corners with a
-trim that keeps the first passing code plus one step. A die with no offset
-passes at the first code whose split, grown while the amplifier decides, has
-the right sign, and that is code 0 at every corner. At ss the sense_codes
-bench gives 0.7, 8.5 and 29.3 mV at codes 1, 2 and 3 (CI run of commit
-dc3546c), against six sigmas of 33 mV, so the kept code there would have to
-be 4, after a first pass at code 3. A die with no offset that fails with
-8.5 mV of split at SAE would need an amplifier that is wrong without an
-offset. A step long enough to add 33 mV at ss from code 0 would be about
-120 ps, outside the 20 to 40 ps of the trim steps. The goal stays on the
+The tt and ff figures are from the trim bench at 1.2 and 1.32 V (``signoff
+sim``, commit b7b7578). The goal is met at ss, tt and ff and missed at sf
+and fs, where the trim steps are
+about 30 ps against nearly 40 at ss. The step follows the ramp's slope,
+which is 1.3 times steeper at fs than at ss, and ss is at 39.6 ps against
+the 40 ps of sense_step_most, so a longer step at fs would break that row at
+ss. Closing fs with today's step would need a sigma of 4.17 mV there, or an
+SAE trip that sits on the linear part of the ramp at every corner, which
+the single PMOS-input SAE inverter does not give. The goal stays on the
 pending list with these figures.
 
 Layout of the array
@@ -1284,6 +1393,18 @@ bench (the trim and model benches at tt gave the same figures as before, by
 ``signoff sim`` on 2026-12-23), the CI run of commit 49211f2 on a clean clone
 took 38.5 minutes: 35.2 minutes of benches and 1.8 for the three planted
 faults of the macro.
+
+The CI run of commit 9323d8a on a clean clone took 49.1 minutes and ended
+red: the sense_codes bench had not finished within its 8 minutes at tt, ss
+and sf. The trim bench then ran its coupling sweep as three transients side
+by side, so the sign-off, which counts a bench as one job, ran more ngspice
+processes than cores while the short benches ran, and a green run on a quiet
+machine had hidden it. Every bench now runs one ngspice process at a time,
+the coupling sweep is a bench of its own on a slice of the macro (section
+Port B writing beside a port A read), and each bench's minutes are at least
+twice its longest time inside a whole CI run. The trim bench's read runs at
+the 0.5 ns maximum step of its search, and the iref_ramp bench at
+``reltol=3e-4`` (section Reference pin at low current).
 
 The flip check of the cell_read bench was first written with ``>`` in an
 ``if`` of the control language, which reads ``>`` as a redirection of

@@ -221,9 +221,12 @@ of the pending list, named in the last column.
      - breaks split over offset sigma
      - Code 1 must carry six sigmas: code 0 at 10 mV or less, steps near
        40 ps at every corner, an amplifier offset of 5 mV or less and a faster
-       wordline rise. The amplifier, wordline drivers, ramp current and start
-       of the delay line were changed, and the attempts are in the design
-       notes, section Split over offset sigma.
+       wordline rise. The amplifier, mux, wordline drivers, ramp current and
+       start of the delay line were changed, a threshold-biased stage makes
+       code 0 follow the split's onset, and each port has its own bias
+       filter. The goal is met at ss, tt and ff and missed at sf and fs after
+       three attempts, which are in the design notes, section Split over
+       offset sigma.
      - sense_codes bench (code 0 split, steps, split per code); sa_offset
        bench; goal split_over_offset_sigma, pending while below 6
    * - H2

@@ -4,7 +4,8 @@ PERIOD_NS = 10.0
 EDGE_PS = 50
 SOURCE_OHMS = 100
 IREF_OHMS = "10meg"
-IREF_PIN_FF = 200
+# a pad and its wire, as the trim, coupling and leakage benches have
+IREF_PIN_FF = 1000
 Q_LOAD_FF = 10
 # a uic start holds every internal gate node of the kit's transistors at 0 V for its first
 # tens of ps, which discharges the wake ramps, so power-up replays the wake and the
