@@ -1336,6 +1336,126 @@ spread alone, at the model's 1.6 mV a ps, is the 7.6 mV by which the model
 trails at code 0. At ss code 0 fires SAE 15 ps before row 15's wordline
 reaches half supply, and code 1 25 ps after it.
 
+Trim on mismatch dies
+---------------------
+
+The trim bench was run on five fixed-seed mismatch dies at ss and five at
+fs, beside the die without mismatch, at 1.08 V (``signoff sim -j 2
+signoff/twinport.toml trim --corner ss --samples 5 --at vdd=1.08``, and the
+same at fs, commit b7b7578, 2026-12-24). Every run went through to its read
+at the kept code, with none of the stops of section Reference pin at low
+current. The wrong bits are those of the search at each code it ran, and of
+the read at the kept code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - First pass
+     - Kept code
+     - Wrong bits, search
+     - Wrong bits, read
+     - Split at SAE (mV)
+     - split_balance
+   * - ss, no mismatch
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 22.85
+     - 0.956
+   * - ss, sample 1
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 16.09
+     - 0.708
+   * - ss, sample 2
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 23.08
+     - 0.656
+   * - ss, sample 3
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 13.19
+     - 0.822
+   * - ss, sample 4
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 14.60
+     - 0.441
+   * - ss, sample 5
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 15.78
+     - 0.510
+   * - fs, no mismatch
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 25.04
+     - 0.946
+   * - fs, sample 1
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 17.16
+     - 0.824
+   * - fs, sample 2
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 26.65
+     - 0.795
+   * - fs, sample 3
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 17.47
+     - 0.863
+   * - fs, sample 4
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 14.82
+     - 0.403
+   * - fs, sample 5
+     - 0
+     - 1
+     - 0 at code 0
+     - 0
+     - 19.76
+     - 0.721
+
+No die failed code 0, so the trim was not seen acting: on these ten dies no
+amplifier offset reached the 7 to 8 mV of split that code 0 gives, and
+every die kept code 1. The split at SAE at code 1 on the dies ranges from
+13.2 to 23.1 mV at ss and from 14.8 to 26.7 mV at fs, against 22.9 and
+25.0 mV without mismatch, so mismatch outside the amplifiers moves the kept
+split by up to 10 mV. The balance of the four reads of one row falls to
+0.40 to 0.86 on the dies. Each port's delay line and bias filter carry their
+own mismatch, so the two ports' SAE times can differ, but the runs did not
+save the nets that would show it. The row split_balance is judged at tt on
+the die without mismatch. A die whose split
+at code 1 sits low while no amplifier offset fails code 0 is the case that
+the goal split_over_offset_sigma does not see, and it is open with that
+goal.
+
 Demo against the function deck
 ------------------------------
 

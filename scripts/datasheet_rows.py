@@ -19,7 +19,7 @@ CONFIGS = [ROOT / "signoff" / "twinport.limits.toml", ROOT / "signoff" / "twinpo
 SOURCES = {
     "trim": "extracted array", "function": "extracted array", "leakage": "extracted array",
     "power": "extracted array", "iref_ramp": "extracted array",
-    "sense_codes": "read path slice, extracted loads", "wordline_order": "schematic",
+    "sense_codes": "read path slice, extracted loads", "coupling": "slice, one bit's columns extracted", "wordline_order": "schematic",
     "sa_offset": "schematic", "snm": "schematic", "write_margin": "schematic",
     "logic": "RTL", "flow": "routed logic", "model": "model", "cell_read": "schematic",
 }
