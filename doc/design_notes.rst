@@ -1526,6 +1526,21 @@ twice its longest time inside a whole CI run. The trim bench's read runs at
 the 0.5 ns maximum step of its search, and the iref_ramp bench at
 ``reltol=3e-4`` (section Reference pin at low current).
 
+The CI run of commit b031b57 on a clean clone with an empty HOME passed in
+55.6 minutes on 8 cores, with four trim runs on mismatch dies beside it for
+its first 15 minutes. Its bench runs took 19.5 to 23.6 minutes a trim run
+(six runs), 18.0 to 19.9 a function run, 11.7 to 12.9 a coupling run, 4.6 to
+5.6 a sense_codes run and 9.0 and 7.2 for iref_ramp and power, about 340
+minutes in all, so the 35 minutes aimed at are missed: eight cores cannot
+end that work within 43 minutes. The function run cannot leave
+``reltol=1e-4`` and the 0.2 ns step, and the trim runs cannot leave
+``1e-4``, for the reasons in section Reference pin at low current. Every
+budget is at least twice the longest run of its bench in that CI run.
+
+``make demo`` on a fresh clone of commit 1775673 with an empty HOME printed
+every word written and read on both ports, with the collision marked as not
+judged.
+
 The flip check of the cell_read bench was first written with ``>`` in an
 ``if`` of the control language, which reads ``>`` as a redirection of
 output; it now compares with ``gt``, and with its bar set to 0 V it stops

@@ -36,41 +36,46 @@ kit's standard cells by Yosys and simulated as their transistors.
 The array is drawn (`layout/twinport_array.py`) and every bench of
 `signoff/twinport.toml` simulates its extraction in place of the schematic
 array; the other blocks are schematics with estimated wire loads. Every
-figure is from the CI run of `make check` on a clean clone of commit 49211f2
-(2026-12-23), unless stated. That run passed: SIGNOFF OPEN for
-`signoff/twinport.toml`, with every missed row on `signoff/pending`, and
-SIGNOFF PASS for `signoff/twinport_array.toml`. It took 38.5 minutes on 8
-cores: 35.2 minutes of benches, 1.8 for the three planted faults of the
-macro, about 1.5 for the array and the rest for the build and the unit
-tests. The datasheet
+figure is from the CI run of `.ci/run` on a clean clone of commit b031b57
+with an empty HOME (2026-12-24), unless stated. That run passed: SIGNOFF
+OPEN for `signoff/twinport.toml`, with every missed row on
+`signoff/pending`, and SIGNOFF PASS for `signoff/twinport_array.toml`. It
+took 55.6 minutes of wall time on 8 cores, against the 35 minutes aimed at:
+50.7 minutes of benches, 2.4 for the three planted faults of the macro,
+about 1.7 for the array and the rest for the build and the unit tests. Four
+trim runs on mismatch dies shared the machine for its first 15 minutes. The
+bench runs alone add up to about 340 CPU minutes, so the CI cannot end
+within 35 minutes on 8 cores as it stands; see the design notes, section
+Time of the CI run. The datasheet
 (`doc/datasheet.rst`) gives the macro's use and its full table of rows.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
 | function_typical, function_corners | 0 wrong bits | 0 of 60 at every corner | all five | extracted array |
-| read_access, after trim | 5 ns or less | 1.977 ns (ss), 0.904 ns (ff) | all five | extracted array |
-| split_balance | 0.95 or more | 0.711, missed | tt | extracted array |
-| split_over_offset_sigma | 6 or more | 0.136 (ss), missed; 6.57 at ff | all five, 40 samples | extracted array |
+| read_access, after trim | 5 ns or less | 2.334 ns (ss), 1.160 ns (ff) | all five | extracted array |
+| split_balance | 0.95 or more | 0.962 | tt | extracted array |
+| split_over_offset_sigma | 6 or more | 5.28 (fs) and 5.92 (sf), missed; 6.26 (ss), 9.15 (tt), 8.60 (ff) | all five, 40 samples | extracted array |
 | read_snm_4sigma, both wordlines high | 30 mV or more | 83.4 mV | all five, 100 samples | schematic |
 | write_margin_4sigma, other wordline high | 100 mV or more | 201.7 mV | all five, 100 samples | schematic |
-| standby_leakage | 3 nA per bit or less | 2.24 nA | ff, 85 C, 1.32 V | extracted array |
-| power, both ports at 100 MHz | 0.6 mW or less | 0.450 mW | tt | extracted array |
+| standby_leakage | 3 nA per bit or less | 2.60 nA | ff, 85 C, 1.32 V | extracted array |
+| power, both ports at 100 MHz | 0.6 mW or less | 0.544 mW | tt | extracted array |
 | low_supply_pattern (stretch) | 0 wrong bits at 0.95 V | 0, met | tt | extracted array |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Verilator and Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns or more | 0, 0.152 ns, 0.043 ns | slow and fast, 5% derate | stock OpenROAD flow |
 | model_agreement | 15% or less | not in CI; 46.1% (tt), 100.1% (ss), 21.1% (ff), 71.6% (sf), 71.9% (fs), `signoff sim` of the model bench at every corner, 2026-12-23; missed after three recorded attempts | all five | model against its own whole-macro read |
 
-A die with no amplifier offset reads right at code 0 at every corner,
-because the amplifier resolves the split that forms while it decides, so the
-trim keeps code 1. At ss SAE at code 1 comes with 0.75 mV of split, and the
-reads are still right. The goal split_over_offset_sigma is met at ff alone,
-and three attempts and the analysis in the design notes show it out of reach
-at ss with a trim that keeps the first pass plus one step. split_balance is
-missed because the judged reads of the two ports come after different
-cycles, which moves the wordline against SAE, and not because of the array,
-whose four read paths match within 0.7%. The model trails the transistors at
-the small splits of code 1, and its bench runs outside CI (`make model`)
-because its 10 CPU minutes a corner do not fit in the CI's time.
+A die with no amplifier offset reads right at code 0 at every corner, so
+the trim keeps code 1, and the split at code 1 must carry six offset
+sigmas. A delay-line stage biased one PMOS threshold below the supply puts
+code 0 at 7 to 9 mV of split at every corner, and a bias filter for each
+port keeps one port's ramp from firing the other's SAE early. The goal
+split_over_offset_sigma is met at ss, tt and ff and missed at sf and fs,
+where the trim steps are about 30 ps against 40 at ss; three attempts and
+the analysis are in the design notes, section Split over offset sigma. On
+ten fixed-seed mismatch dies at ss and fs every die passed at code 0 and
+read right at code 1, with 13.2 to 26.7 mV of split there (design notes,
+section Trim on mismatch dies). The model trails the transistors at the
+small splits of code 1, and its bench runs outside CI (`make model`).
 
 The drawn array (`signoff/twinport_array.toml`, extracted):
 
@@ -89,36 +94,35 @@ The project adds rows of its own:
 | iref_ramp, reads while IREF ramps from 0 to 10 uA | 0 wrong bits | 0 | tt |
 | iref_sae_once, SAE once a read and never on a write | 0 cycles | 0 | tt |
 | coupling_errors, port B writing beside port A's read | 0 wrong bits | 0 | all five |
-| wordline_precharge_gap, wordline shut to precharge on | 0 ps or more | 40.8 ps (ff) | all five |
-| sense_code0_early, split when code 0 fires, 1.08 V | 10 mV or less | 4.2 mV (ff) | all five |
-| sense_step_least, shortest step between codes, 1.08 V | 20 ps or more | 20.7 ps (ff) | all five |
-| sense_step_most, longest step between codes, 1.08 V | 40 ps or less | 39.2 ps (ss) | all five |
+| wordline_precharge_gap, wordline shut to precharge on | 0 ps or more | 66.6 ps (ff) | all five |
+| sense_code0_early, split when code 0 fires, 1.08 V | 10 mV or less | 8.7 mV (sf) | all five |
+| sense_step_least, shortest step between codes, 1.08 V | 20 ps or more | 22.6 ps (ff) | all five |
+| sense_step_most, longest step between codes, 1.08 V | 40 ps or less | 39.6 ps (ss) | all five |
 | power_reads, reads during the power run | 0 wrong bits | 0 | tt |
-| standby_settled, drift of the standby current | 5% or less | 3.74% | ff |
-| wake_wordline, highest wordline during wake | 100 mV or less | 13.5 mV (ff) | all five |
+| standby_settled, drift of the standby current | 5% or less | 3.16% | ff |
+| wake_wordline, highest wordline during wake | 100 mV or less | 22.0 mV (ff) | all five |
 | wake_retention, cells off their rail after wake | 0 | 0 | all five |
 | cell_read_balance, read currents of the schematic cell on its four bitlines | 0.95 or more | 1.000 | all five |
-| wordline_order_lead, WLEN after the new row | 0 ps or more | 209 ps (ff) | all five |
-| wordline_order_glitch, old wordline during the next access | 100 mV or less | 0.38 mV | all five |
+| wordline_order_lead, WLEN after the new row | 0 ps or more | 451 ps (ff) | all five |
+| wordline_order_glitch, old wordline during the next access | 100 mV or less | 0.53 mV (ff) | all five |
 | flow_row_order, go against the last access output, clock tree included | 0 ps or more of slack on 60 ps | 43.1 ps | slow and fast |
 
 The open items are in `signoff/pending`, and every CI run prints them.
 
-CPU time of one run of each bench in the CI run of commit 4217ff9, with eight
-runs sharing the machine, unless stated (the CI run of commit 49211f2 gave
-16.2 to 18.4 CPU minutes for the coupling):
+Wall time of one run of each bench in the CI run of commit b031b57, with up
+to eight runs sharing the machine (each bench's budget in
+`signoff/twinport.toml` is at least twice its longest time here):
 
-| Bench | CPU minutes |
+| Bench | Minutes a run |
 |---|---|
-| trim, search, read and coupling | 3.9 to 4.6, 5.9 to 6.6 and 16.8 to 21.1 (the coupling in three transients side by side) |
-| function | 13 to 14.5 minutes of wall time a corner (CI run of commit 109f79a) |
-| sense_codes | 3 to 4 minutes of wall time a corner (CI run of commit 109f79a) |
-| leakage | 1.8 at ff, `signoff sim` run of 2026-12-23 |
-| power, iref_ramp | 4.9 and 8.1, `signoff sim` runs of 2026-12-23 |
-| wordline_order | 0.7 to 0.8 (CI run of commit 109f79a) |
-| flow, logic | about 1.5 and 0.1 (`make flow`, `make logic-test`) |
-| cell_read | under a second |
-| sa_offset, snm, write_margin | 0.05, 0.01 and 0.02 a sample |
+| trim, search and read | 19.5 to 23.6 |
+| function | 18.0 to 19.9 |
+| coupling | 11.7 to 12.9 |
+| iref_ramp, power | 9.0 and 7.2 |
+| sense_codes | 4.6 to 5.6 |
+| leakage | 2.3 to 2.6 |
+| flow, wordline_order | 1.8, and 0.6 to 0.8 |
+| logic, cell_read | under 0.1 |
 
 ## Running it
 
