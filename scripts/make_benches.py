@@ -163,7 +163,7 @@ def sense_codes_deck():
              "* reads of row 0 word 3 (holding 0) and row 15 word 3 (holding 1) at each code from 0 to 7;",
              "* benches/sense_codes_post.py prints the",
              "* delay from the dummy row gate to SAE and the split at the sense amplifier gates at",
-             "* SAE for each code, and the steps between codes; every corner, 4 CPU minutes", "",
+             "* SAE for each code, and the steps between codes; every corner, 5 CPU minutes", "",
              "vdd vdd 0 {vdd}", "iref 0 iref dc 10u", "riref iref 0 10meg", "ciref iref 0 200f",
              "xbias iref vbn vbn_b 0 twinport_bias", "cvbn vbn 0 10f", "cvbn_b vbn_b 0 10f"]
     for bit in range(3):

@@ -17,7 +17,7 @@ POWER_UP_NS = 50.0
 RESET_LEAD_NS = 15.0
 RESET_EARLIEST_NS = 2.0
 # near the mirror diode at 10 uA; each vbn loses its preload to the internal gate nodes on it at
-# the uic start and comes back through the filter within about 10 ns
+# the uic start and comes back through its filter within about 45 ns at ss
 BIAS_PRELOAD_V = 0.5
 ROWS, WORDS, BITS = 16, 4, 4
 COLUMNS = WORDS * BITS
