@@ -17,7 +17,7 @@ PORT_PINS := clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 \
 .DELETE_ON_ERROR:
 
 GENERATED_SPICE := twinport.spice twinport_array.spice
-GENERATED_BENCHES := function.sp power.sp iref_ramp.sp leakage.sp sense_codes.sp
+GENERATED_BENCHES := function.sp power.sp iref_ramp.sp leakage.sp
 
 # every configuration of signoff/, the locked limits and scratch copies left out
 CONFIGS := $(filter-out signoff/%.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
@@ -106,45 +106,24 @@ pictures: $(BUILD)/layout/twinport_array.gds layout/render.py
 crossings: logic layout
 	$(PYTHON) scripts/crossings.py $(BUILD)/crossings
 
-# the model bench at every corner, outside CI (signoff/model/twinport_model.toml), about
-# 10 CPU minutes a corner
-MODEL_CONFIG := signoff/model/twinport_model.toml
-MODEL_RUNS := $(BUILD)/signoff/twinport_model.sim
-.PHONY: model production-trim
-model: logic layout
-	signoff sim $(MODEL_CONFIG) model --corner tt,ss,ff,sf,fs
+# production trim at 1.08 V on 1000 model dies at every corner, from the model bench's parameters
+# and the 40 sa_offset samples of a sign-off run (make check); the histograms and yields go to
+# build/production_trim
+SIGNOFF_RUNS := $(BUILD)/signoff/twinport/spec
+.PHONY: production-trim datasheet-plots
+production-trim:
+	mkdir -p $(BUILD)/production_trim
+	for corner in tt ss ff sf fs; do \
+		model=$(SIGNOFF_RUNS)/model/$$corner/model_parameters.json; \
+		case $$corner in tt|ff) model=$(SIGNOFF_RUNS)/model/$${corner}_vdd_1.08/model_parameters.json;; esac; \
+		$(PYTHON) scripts/production_trim.py $$model $(SIGNOFF_RUNS)/sa_offset --corner $$corner \
+			> $(BUILD)/production_trim/$$corner.log || exit 1; \
+	done
 
-# production trim at 1.08 V on 1000 model dies, from a model bench run and 40 sa_offset samples
-# at one corner; outside CI, about 10 CPU minutes, most of them the model bench's whole-macro read
-TRIM_CORNER ?= tt
-# the model bench exits 1 while its agreement row is missed, after its block runs have written
-# the parameters that the trim needs, so its status is left to the trim script, which fails
-# on a missing or garbled parameter file
-production-trim: logic layout
-	-signoff sim $(MODEL_CONFIG) model --corner $(TRIM_CORNER) --at vdd=1.08
-	signoff sim $(MODEL_CONFIG) sa_offset --corner $(TRIM_CORNER) --at vdd=1.08 --samples 40
-	$(PYTHON) scripts/production_trim.py \
-		$(MODEL_RUNS).model/spec/model/$(TRIM_CORNER)_vdd_1.08/model_parameters.json \
-		$(MODEL_RUNS).sa_offset/spec/sa_offset
-
-# datasheet plots from runs at tt, outside CI; the model bench at three supplies takes most
-# of its 35 CPU minutes
-SIM_RUNS := $(BUILD)/signoff/twinport.sim
-MODEL_TT := $(MODEL_RUNS).model/spec/model/tt_vdd
-.PHONY: datasheet-plots
-datasheet-plots: logic layout generated
+# datasheet plots from the runs of a sign-off run (make check) and the production trim
+datasheet-plots: production-trim
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
-	signoff sim signoff/twinport.toml sense_codes --corner tt
-	signoff sim signoff/twinport.toml snm --corner tt --samples 0
-	-signoff sim $(MODEL_CONFIG) model --corner tt --at vdd=1.08,1.2,1.32
-	signoff sim $(MODEL_CONFIG) sa_offset --corner tt --at vdd=1.08 --samples 40
-	$(PYTHON) scripts/production_trim.py $(MODEL_TT)_1.08/model_parameters.json \
-		$(MODEL_RUNS).sa_offset/spec/sa_offset > $(BUILD)/production_trim_tt.log
-	$(PYTHON) scripts/datasheet_plots.py --codes $(SIM_RUNS).sense_codes/spec/sense_codes/tt_vdd_1.08 \
-		--snm $(SIM_RUNS).snm/spec/snm/tt \
-		--model $(MODEL_TT)_1.08/model_parameters.json $(MODEL_TT)_1.2/model_parameters.json \
-		$(MODEL_TT)_1.32/model_parameters.json \
-		--offsets $(MODEL_RUNS).sa_offset/spec/sa_offset --trim $(BUILD)/production_trim_tt.log --out doc
+	$(PYTHON) scripts/datasheet_plots.py --runs $(SIGNOFF_RUNS) --trim $(BUILD)/production_trim --out doc
 
 clean:
 	rm -rf $(BUILD)

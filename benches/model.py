@@ -1,23 +1,26 @@
 #!/usr/bin/env python3
-"""model: the split model fitted from block runs at the corner, against a transistor read of the whole macro.
+"""model: the split model fitted from block runs at the corner, against the read path slice on transistors.
 
-Three block runs give the model's parameters: a DC sweep of one cell with both
-wordlines swept together (Iread against VBL and VWL, each side of the cell),
-a transient of the drawn array's column 15 behind its precharge, mux and
-amplifier with a sink of the cell's read current on each line in turn (CBL and
-the mux time constant), and port A's logic, timer, row decoder, delay line and
-bias reading row 15 at every code (SAE and row 15's wordline from the dummy row
-gate). The parameters go to model_parameters.json. A whole-macro transient at
-the corner's VDD then steps TRIM up from code 0, two reads of row 15 word 3 on
-port A a code with port B writing the same row, paused after each code as the
-trim search is, and runs one code past the first pass. Prints split_error_pct
-over the first passing code and the kept code, both splits at each, the delay
-of each code and the fitted parameters. Every corner, one sample; 2.2 to 2.5 CPU
-minutes of block runs (the timing run 1.9 to 2.2) and 7.1 to 7.6 of the whole-macro
-transient at tt and ss on a shared machine.
+The slice holds port A's logic, timer, row decoder, delay line and bias, and
+bit 3's four columns of the extracted array with their precharge, mux, write
+driver and amplifier; the other bits are lumped. Port B's row decoder opens
+row 15 beside every read with port A's wordline enable, and its precharge
+holds its bitlines at the supply, so that port A's reads of row 15 are the
+specification's worst read, in the state of the model's cell sweep. After a
+read that settles the slice, port A reads row 0 (bit 3 holds 0) and row 15
+(bit 3 holds 1) at every code from 0 to 7.
+
+The model takes Iread(VBL, VWL) from a DC sweep of one cell with both
+wordlines high, CBL and the mux lag from a transient of the drawn array's
+column behind its precharge, mux and amplifier, the node charge from a cell
+under the wordline, and row 15's wordline and each code's SAE from the
+slice. Prints the delay and split of each code (the sense timing rows), the
+model's split and the transistors' on row 15 at codes 1 to 7, split_error_pct
+over them, and the slope ratio and time shift over codes 5 to 7.
 """
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -26,24 +29,21 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import trim as trim_bench  # noqa: E402
-from twinport.benches import CODES_FIRST_NS, initial_content  # noqa: E402
-from twinport.model import (ModelError, NodeCurrent, ReadCurrent, ReadPath, Wordline, save,  # noqa: E402
-                            split_error_pct, weaker)
-from twinport.paused import PausedRun  # noqa: E402
-from twinport.pattern import (BIAS_PRELOAD_V, BITS, PERIOD_NS, POWER_UP_NS, ROWS, Pattern, column,  # noqa: E402
-                              port_stimulus, preload, read, source, write)
-from twinport.read_timing import read_timing, stale_rows  # noqa: E402
-from twinport.readback import check_awake, misses  # noqa: E402
-from twinport.trim import CODES, TrimFailure, keep_code  # noqa: E402
+from twinport import slices  # noqa: E402
+from twinport.benches import CODES_FIRST_NS, SLICE_FAR_ROW, SLICE_NEAR_ROW, initial_content, sense_codes_reads  # noqa: E402
+from twinport.model import (MuxLag, NodeCurrent, ReadCurrent, ReadPath, Wordline, save, slope_ratio,  # noqa: E402
+                            split_error_pct, time_shift, weaker)
+from twinport.pattern import BITS, IREF_PIN_FF, ROWS, Pattern, column, port_stimulus, preload, read, source  # noqa: E402
+from twinport.sense_codes import LABELS, code_figures, far_reads, slice_reads, steps  # noqa: E402
+from twinport.trim import CODES  # noqa: E402
 from twinport.waveform import WaveformError, crossing, load_wrdata  # noqa: E402
 
-ROW, WORD = trim_bench.WORST_ROW, trim_bench.WORST_WORD
-OTHER_ROW = trim_bench.OTHER_ROW
-NEIGHBOUR_WORD = trim_bench.NEIGHBOUR_WORD
-FIRST_COLUMN = column(BITS - 1, 0)
+SLICE_BIT = BITS - 1
+READ_WORD = 3
+FIRST_COLUMN = column(SLICE_BIT, 0)
+COMPARED_CODES = range(1, CODES)
+SLOPE_CODES = range(5, CODES)
 
 SWEEP_STEP_V = 0.01
 WORDLINE_STEP_V = 0.04
@@ -55,8 +55,12 @@ WORDLINE_GRID_S = 2e-12
 PRECHARGE_OFF_NS = 0.2
 SINK_ON_NS = ((0.3, 0.7), (0.8, 1.2))
 BITLINE_STOP_NS = 1.25
-CAP_WINDOW_V = (0.05, 0.25)
-LAG_LEVEL_V = 0.15
+# the fit leaves out the sink's 20 ps edges
+SINK_SETTLE_S = 30e-12
+FIT_STEP_S = 1e-12
+# the mux lag rose from 34 ps 10 mV below the supply to 62 ps 250 mV below it (tt, 1.08 V),
+# so the model takes it against the drop
+LAG_DROPS_V = (0.02, 0.05, 0.1, 0.15, 0.2, 0.25)
 
 
 def header_lines(title, notes):
@@ -66,11 +70,11 @@ def header_lines(title, notes):
 
 def run_ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    before = trim_bench.cpu_minutes()
+    before = cpu_minutes()
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, check=False)
-    print(f"{name}: {trim_bench.cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
+    print(f"{name}: {cpu_minutes() - before:.2f} CPU minutes", file=sys.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name}.sp (exit {result.returncode}), see {name}.log")
 
@@ -169,7 +173,7 @@ def node_current(folder, supply, wordline, cell, side):
 
 # bitline load
 
-def array_pins(port_a_lines):
+def bitline_pins(port_a_lines):
     pins = ["0"] * (2 * ROWS)
     for line in ("bl_a", "blb_a"):
         pins += [port_a_lines.get(f"{line}{index}", "vdd") for index in range(ROWS)]
@@ -180,7 +184,7 @@ def array_pins(port_a_lines):
 def bitline_deck(current_a):
     selected = {f"{line}_a{FIRST_COLUMN + index}": f"{line}{index}"
                 for line in ("bl", "blb") for index in range(4)}
-    pins = array_pins(selected)
+    pins = bitline_pins(selected)
     (on_bl, off_bl), (on_blb, off_blb) = SINK_ON_NS
     sink = f"{current_a:.4e}"
     lines = header_lines("model bitline: load of the read bitline with the column mux and amplifier", [
@@ -210,213 +214,148 @@ def bitline_deck(current_a):
 
 
 def bitline_load(folder, supply, current_a):
-    """(capacitance in F, mux lag in s) of each line, bl3 then blb3."""
+    """(bitline capacitance in F, dataline capacitance in F, MuxLag) of each line, bl3 then blb3.
+
+    The sink's current charges both sides of the mux, I = CBL dVBL/dt + CDL
+    dVDL/dt, so a least-squares fit over the sink's run parts the two.
+    """
     run_ngspice(folder, "bitline", bitline_deck(current_a))
     waves = load_wrdata(folder / "bitline.data", ["v(bl3)", "v(blb3)", "v(dl)", "v(dlb)"])
     time = waves["time"]
     loads = []
     for (on, off), line, data in zip(SINK_ON_NS, ("v(bl3)", "v(blb3)"), ("v(dl)", "v(dlb)")):
         begin, end = on * 1e-9, off * 1e-9
-        high, low = (supply - level for level in CAP_WINDOW_V)
-        first = crossing(time, waves[line], high, False, begin, end)
-        second = crossing(time, waves[line], low, False, begin, end)
-        capacitance = current_a * (second - first) / (high - low)
-        lag = (crossing(time, waves[data], supply - LAG_LEVEL_V, False, begin, end)
-               - crossing(time, waves[line], supply - LAG_LEVEL_V, False, begin, end))
-        loads.append((capacitance, max(lag, 0.0)))
+        grid = np.arange(begin + SINK_SETTLE_S, end - SINK_SETTLE_S, FIT_STEP_S)
+        falls = [-np.gradient(np.interp(grid, time, waves[name]), grid) for name in (line, data)]
+        (bitline, dataline), *_ = np.linalg.lstsq(np.vstack(falls).T, np.full(len(grid), current_a), rcond=None)
+        if bitline <= 0 or dataline <= 0:
+            raise WaveformError(f"the bitline fit of {line} gave {bitline * 1e15:.2f} and {dataline * 1e15:.2f} fF")
+        lags = [crossing(time, waves[data], supply - drop, False, begin, end)
+                - crossing(time, waves[line], supply - drop, False, begin, end) for drop in LAG_DROPS_V]
+        loads.append((bitline, dataline, MuxLag(LAG_DROPS_V, lags)))
     return loads
 
 
-# timing of port a
+# read path slice
 
-def timing_reads():
-    """(row, code) of each read: one that settles the path, then row 0 and row 15 at each code."""
-    return [(OTHER_ROW, 0)] + [(row, code) for code in range(CODES) for row in (OTHER_ROW, ROW)]
+# 0.1 ns steps at reltol 1e-4, as the read path slice had in a bench of its own
+SLICE_OPTIONS = ".option klu method=gear reltol=1e-4"
+SLICE_MAX_STEP = "0.1n"
+WORDLINE_GRID_S = 2e-12
+
+READ_COLUMN = column(SLICE_BIT, READ_WORD)
+NODES = {"gate": "xrowdec_a.dummy_n", "sae": "sae_a", "dl": f"dl_a{SLICE_BIT}", "dlb": f"dlb_a{SLICE_BIT}",
+         "bl": f"bl_a{READ_COLUMN}", "blb": f"blb_a{READ_COLUMN}",
+         "wl0": f"wl_a{SLICE_NEAR_ROW}", "wl15": f"wl_a{SLICE_FAR_ROW}", "dwl": "dwl_a", "wl_b15": f"wl_b{SLICE_FAR_ROW}"}
 
 
-def timing_pattern():
-    # no sleep block here, so the first edge waits only for the bias preload
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def slice_pattern():
     pattern = Pattern(initial_content(), trim=0, start_ns=CODES_FIRST_NS)
-    for row, code in timing_reads():
+    for row, code in sense_codes_reads():
         if code != pattern.trim:
             pattern.set_trim(code)
-        pattern.cycle(read(row, WORD))
+        pattern.cycle(read(row, READ_WORD))
     return pattern
 
 
-def timing_deck(pattern):
-    lines = header_lines("model timing: SAE and the row 15 wordline of port a against the trim code", [
-        "port logic, timer, row decoder, delay line and bias as in the top netlist, the array's load lumped",
-        "a settling read, then rows 0 and 15 of word 3 at each code; benches/model.py takes both from the dummy row gate"])
-    lines += ["vdd vdd 0 {vdd}", "iref 0 iref dc 10u", "riref iref 0 10meg",
-              f"ciref iref 0 {trim_bench.IREF_PIN_FF}f", "xbias iref vbn vbn_b 0 twinport_bias", "cvbn vbn 0 10f", "cvbn_b vbn_b 0 10f"]
-    for bit in range(3):
-        lines += source(f"trim{bit}", [(time, "{vdd}" if (code >> bit) & 1 else "0")
-                                       for time, code in pattern.trim_steps])
-    lines += source("rst_n", [(0.0, "0"), (2.0, "{vdd}")])
-    lines.append("vclamp clamp 0 dc 0")
-    for name, points in port_stimulus(pattern, "a").items():
+def stored_bits(pattern):
+    return {row: (pattern.initial[(row, READ_WORD)] >> SLICE_BIT) & 1 for row in (SLICE_NEAR_ROW, SLICE_FAR_ROW)}
+
+
+def other_port():
+    """Port B's timer, row decoder on row 15 and delay line, driven from port A's logic, and its precharge held on.
+
+    A timer of its own drives port B's wordline enable, since a second row
+    decoder on port A's wlen slowed the dummy row gate by about 60 ps. The
+    delay line is there for its load on wl_on, without which port B's
+    wordline opened 120 ps ahead of port A's.
+    """
+    rows = " ".join(f"wl_b{row}" for row in range(ROWS))
+    columns = " ".join(f"col_a{word}" for word in range(4))
+    outputs = " ".join([f"rsel_n_b{word}" for word in range(4)] + [f"wsel_b{word}" for word in range(4)])
+    lines = ["* port b",
+             f"xtimer_b clka go_a we_q_a done_a sae_a dwl_b rst_n {columns} pre_n_b wlen_b wl_on_b",
+             f"+ {outputs} wren_b clk_n_b arm_b clr_n_b vdd 0 twinport_timer",
+             f"xrowdec_b vdd vdd vdd vdd wlen_b 0 {rows} dwl_b vdd 0 twinport_rowdec",
+             "xdelay_b wl_on_b we_q_a clk_n_b arm_b trim2 trim1 trim0 vbn_b sae_b done_b vdd 0 twinport_delay"]
+    lines += [f"xpre_b{index} 0 bl_b{index} blb_b{index} vdd twinport_precharge"
+              for index in slices.slice_columns(SLICE_BIT)]
+
+    # loads of port b's timer as port a's has them, so that both wordlines open together; the
+    # drawn columns' precharge gates sit on vss, so their load is lumped here too
+    drawn = len(slices.slice_columns(SLICE_BIT))
+    lines += [f"xpre_load_drawn_b vdd pre_n_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u m={2 * drawn}",
+              f"xeq_load_drawn_b vdd pre_n_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u m={drawn}"]
+    for word in range(4):
+        lines += [f"xrsel_load_b{word} vdd rsel_n_b{word} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={2 * BITS}",
+                  f"xwsel_load_b{word} vdd wsel_b{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m={2 * BITS}"]
+    lines += [f"xwren_load_p_b vdd wren_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u m={2 * BITS}",
+              f"xwren_load_n_b 0 wren_b 0 0 sg13_lv_nmos w=2u l=0.13u m={2 * BITS}"]
+    return lines + slices.wires("b") + [""]
+
+
+def slice_deck(pattern, supply):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    saved = " ".join(f"v({node})" for node in NODES.values())
+    lines = header_lines("model slice: port A reads rows 0 and 15 at every code beside port B's open row 15", [
+        "bit 3 of the extracted array drawn in full, the other bits lumped; port B's bitlines held precharged"])
+    lines += slices.supplies(pattern, supply, IREF_PIN_FF)
+    for name, points in port_stimulus(pattern, "a", supply).items():
         lines += source(name, points)
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
-    lines += ["xport clka rst_n clr_n cea wea addra5 addra4 addra3 addra2 addra1 addra0 da3 da2 da1 da0 go we_q",
-              "+ row3 row2 row1 row0 col3 col2 col1 col0 d_q3 d_q2 d_q1 d_q0 vdd 0 twinport_port",
-              "xtimer clka go we_q done sae dwl rst_n col0 col1 col2 col3 pre_n wlen wl_on rsel_n0 rsel_n1",
-              "+ rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3 wren clk_n arm clr_n vdd 0 twinport_timer",
-              f"xrowdec row3 row2 row1 row0 wlen clamp {wordlines} dwl vdd 0 twinport_rowdec",
-              "xdelay wl_on we_q clk_n arm trim2 trim1 trim0 vbn sae done vdd 0 twinport_delay", "",
-              "* loads of the macro, lumped on kit devices: 16 precharge blocks, 4 muxes, 4 amplifiers and",
-              "* 4 write drivers, 32 pass-gate gates and 32 fF of wire a wordline, long wires of the port"]
-    lines += ["xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u m=32",
-              "xeq_load vdd pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=16",
-              "xsae_tail 0 sae 0 0 sg13_lv_nmos w=2u l=0.13u m=4",
-              "xsae_reset_out vdd sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=8",
-              "xsae_reset_in vdd sae vdd vdd sg13_lv_pmos w=1u l=0.13u m=8"]
-    for word in range(4):
-        lines += [f"xrsel_load{word} vdd rsel_n{word} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m=8",
-                  f"xwsel_load{word} vdd wsel{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m=8"]
-    for row in range(ROWS):
-        lines += [f"xwl{row}_load vdd wl{row} 0 0 sg13_lv_nmos w=0.15u l=0.13u m=32", f"cwl{row} wl{row} 0 32f"]
-    for node, femto in [("pre_n", 26), ("wlen", 13), ("sae", 13), ("wren", 13)]:
-        lines.append(f"c{node} {node} 0 {femto}f")
-    for word in range(4):
-        lines += [f"crsel_n{word} rsel_n{word} 0 13f", f"cwsel{word} wsel{word} 0 13f"]
-    lines += [f".ic v(xrowdec.wl{row}_n)={{vdd}} v(wl{row})=0" for row in range(ROWS)]
-    lines += [".ic v(xrowdec.dummy_n)={vdd} v(pre_n)={vdd} v(wlen)=0 v(wren)=0",
-              f".ic v(vbn)={BIAS_PRELOAD_V} v(vbn_b)={BIAS_PRELOAD_V} v(iref)={BIAS_PRELOAD_V}"]
-    saved = f"v(clka) v(xrowdec.dummy_n) v(dwl) v(wl{ROW}) v(sae)"
-    lines += [".option klu method=gear reltol=1e-4", f".tran 10p {pattern.stop_ns:.1f}n 0 0.1n uic", ".control",
+    lines.append("")
+    lines += (slices.array_slice(netlist, SLICE_BIT) + [""] + slices.array_instance(SLICE_BIT)
+              + slices.other_columns(SLICE_BIT) + [""])
+    lines += slices.port_path("a", SLICE_BIT) + other_port()
+    lines += slices.shared_wires() + [""]
+    lines += slices.preloads(pattern, supply, SLICE_BIT, paths="a")
+    lines += ["", SLICE_OPTIONS, f".tran 10p {pattern.stop_ns:.1f}n 0 {SLICE_MAX_STEP} uic", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}", "run",
-              f"wrdata timing.data {saved}", ".endc", ".end"]
+              f"wrdata slice.data {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def sense_timing(folder, supply):
-    """SAE of each code after the dummy row gate on row 15 (s), and row 15's wordline in the code 7 read.
+def run_slice(folder, supply):
+    """The slice's reads, and row 15's wordline after its dummy row gate in the code 7 read."""
+    pattern = slice_pattern()
+    run_ngspice(folder, "slice", slice_deck(pattern, f"{supply:g}"))
+    loaded = load_wrdata(folder / "slice.data", [f"v({node})" for node in NODES.values()])
+    waves = {"time": loaded["time"]} | {label: loaded[f"v({NODES[label]})"] for label in LABELS}
+    end = waves["time"][-1] * 1e9
+    if end < pattern.stop_ns - 1e-3:
+        raise RuntimeError(f"the slice transient ended at {end:.2f} ns, short of {pattern.stop_ns:.1f} ns, see slice.log")
+    reads = slice_reads(waves, stored_bits(pattern), supply)
 
-    The dummy wordline reached half supply 62 ps after its gate at tt, and
-    row 15 of the whole macro 76 ps after it, so the model takes row 15's own
-    driver with the array's load lumped on it rather than the dummy.
-    """
-    pattern = timing_pattern()
-    run_ngspice(folder, "timing", timing_deck(pattern))
-    waves = load_wrdata(folder / "timing.data", ["v(clka)", "v(xrowdec.dummy_n)", "v(dwl)", f"v(wl{ROW})", "v(sae)"])
-    time = waves["time"]
-    trim_bench.check_reached(waves, pattern.stop_ns, "timing")
-    half = supply / 2
-    sense, gates = {}, {}
-    for (edge, access, _), (row, code) in zip(pattern.cycles, timing_reads()):
-        if row != ROW:
-            continue
-        start, end = edge * 1e-9, (edge + PERIOD_NS) * 1e-9
-        gates[code] = crossing(time, waves["v(xrowdec.dummy_n)"], half, False, start, end)
-        sense[code] = crossing(time, waves["v(sae)"], half, True, gates[code], end) - gates[code]
-    latest = max(sense.values())
-    grid = np.arange(-0.2e-9, latest + 50e-12, WORDLINE_GRID_S)
-    wordline = Wordline(grid, np.interp(gates[CODES - 1] + grid, time, waves[f"v(wl{ROW})"]))
+    last = far_reads(reads)[CODES - 1]
+    grid = np.arange(-0.2e-9, last.delay_s + 50e-12, WORDLINE_GRID_S)
+    wordline = Wordline(grid, np.interp(last.gate_s + grid, waves["time"], waves["wl15"]))
     if wordline.volts[0] > 0.1 * supply:
-        raise WaveformError(f"row {ROW}'s wordline sits at {wordline.volts[0]:.3f} V before its row gate")
-    for name in ("v(dwl)", f"v(wl{ROW})"):
-        rise = crossing(time, waves[name], half, True, gates[CODES - 1], gates[CODES - 1] + 1e-9)
-        print(f"model: {name} at half supply {(rise - gates[CODES - 1]) * 1e12:.1f} ps after the dummy row gate",
-              file=sys.stderr)
-    return [sense[code] for code in range(CODES)], wordline
+        raise WaveformError(f"row {SLICE_FAR_ROW}'s wordline sits at {wordline.volts[0]:.3f} V before its row gate")
+    rise = crossing(waves["time"], waves["wl15"], supply / 2, True, last.gate_s, last.gate_s + 1e-9)
+    print(f"model: row {SLICE_FAR_ROW}'s wordline at half supply {(rise - last.gate_s) * 1e12:.1f} ps after the "
+          f"dummy row gate", file=sys.stderr)
+    return reads, wordline
 
 
-# whole-macro read
-
-def read_group(pattern, first):
-    """Two judged reads of port A on row 15 word 3, one of each value, each after an access of row 0.
-
-    Port B writes word 2 of row 15 beside every judged read, so both
-    wordlines of the row are high as in the model's cell sweep.
-    """
-    if first:
-        pattern.cycle(read(OTHER_ROW, WORD), read(OTHER_ROW, WORD))
-    value = pattern.words[(ROW, WORD)]
-    pattern.cycle(read(ROW, WORD), write(ROW, NEIGHBOUR_WORD, value ^ 0xF))
-    pattern.cycle(write(OTHER_ROW, WORD, value), write(ROW, WORD, value ^ 0xF))
-    pattern.cycle(read(ROW, WORD), write(ROW, NEIGHBOUR_WORD, value))
-    pattern.cycle(read(OTHER_ROW, WORD), write(ROW, NEIGHBOUR_WORD, value ^ 0xF))
-
-
-def read_pattern():
-    pattern = Pattern(trim_bench.content(trim_bench.PATTERN), trim=0, start_ns=POWER_UP_NS)
+def print_sense_codes(reads):
+    for read_ in reads:
+        print(f"row {read_.row} code {read_.code}: SAE {read_.delay_s * 1e12:.1f} ps after the dummy row gate, "
+              f"split {read_.split_v * 1e3:.1f} mV", file=sys.stderr)
+    figures = code_figures(reads)
     for code in range(CODES):
-        if code:
-            pattern.set_trim(code)
-        read_group(pattern, code == 0)
-    return pattern
-
-
-def judged(pattern, code):
-    return [access for access in pattern.reads
-            if access.port == "a" and (access.row, access.word) == (ROW, WORD) and access.trim == code]
-
-
-def read_probes():
-    names = [f"q{port}{bit}" for port in "ab" for bit in range(BITS)]
-    names += ["clka", "xmacro.sae_a", "xmacro.rst_n_int", "xmacro.clamp", "xmacro.xrowdec_a.dummy_n",
-              f"xmacro.wl_a{ROW}"]
-    names += [f"xmacro.{line}_a{bit}" for bit in range(BITS) for line in ("dl", "dlb")]
-    return names
-
-
-def group_end_ns(pattern, code):
-    return max(access.edge_ns for access in judged(pattern, code)) + PERIOD_NS - 0.5
-
-
-def report_timing(waves, reads, supply):
-    """Wordline and SAE of the macro's reads after the dummy row gate, beside the block run's."""
-    time, half = waves["time"], supply / 2
-    for access in reads:
-        start, end = access.edge_ns * 1e-9, (access.edge_ns + PERIOD_NS / 2) * 1e-9
-        gate = crossing(time, waves["xrowdec_a.dummy_n"], half, False, start, end)
-        wordline = crossing(time, waves[f"wl_a{ROW}"], half, True, start, end)
-        sense = crossing(time, waves["sae_a"], half, True, gate, end)
-        print(f"macro read at {access.edge_ns:g} ns, code {access.trim}: wordline {(wordline - gate) * 1e12:.1f} ps "
-              f"and SAE {(sense - gate) * 1e12:.1f} ps after the dummy row gate", file=sys.stderr)
-
-
-def transistor_read(folder):
-    """Lowest split at SAE of port A's judged reads at the first passing code and the kept code, in V."""
-    pattern = read_pattern()
-    stale = stale_rows(pattern, [access for code in range(CODES) for access in judged(pattern, code)])
-    if stale:
-        raise RuntimeError(f"{len(stale)} judged reads follow no access of the complement row")
-    text = trim_bench.deck("model read: port A reads row 15 word 3 as TRIM steps up from code 0",
-                           ["port B writes word 2 of the same row beside every judged read, at the corner's VDD",
-                            "run by benches/model.py in ngspice -p, paused after each code and stopped one past the "
-                            "first pass", "every corner, one sample; 7 to 8 CPU minutes at tt and ss"],
-                           pattern, "{vdd}", [], trim_bench.SEARCH_MAX_STEP)
-    (folder / "read.sp").write_text(text)
-    names = read_probes()
-    vectors = " ".join(f"v({name})" for name in names)
-    supply = float(os.environ["SIGNOFF_VDD"])
-
-    splits, errors, first_pass = {}, {}, None
-    before = trim_bench.cpu_minutes()
-    with PausedRun(folder, "read", vectors) as run:
-        for code in range(CODES):
-            stop = group_end_ns(pattern, code)
-            loaded = load_wrdata(run.segment(stop, "read.data"), [f"v({name})" for name in names])
-            waves = {"time": loaded["time"]} | {name.removeprefix("xmacro."): loaded[f"v({name})"] for name in names}
-            trim_bench.check_reached(waves, stop, "read")
-            check_awake(waves, [edge for edge, _, _ in pattern.cycles if edge < stop], supply)
-            reads = judged(pattern, code)
-            errors[code] = len(misses(waves, reads, supply))
-            if errors[code] == 0 or first_pass is not None:
-                splits[code] = min(read_timing(waves, reads, supply)[1].values())
-                report_timing(waves, reads, supply)
-            if first_pass is not None:
-                break
-            if errors[code] == 0:
-                first_pass = code
-    print(f"read: {trim_bench.cpu_minutes() - before:.1f} CPU minutes", file=sys.stderr)
-    print("wrong bits per code: " + " ".join(str(errors.get(code, "-")) for code in range(CODES)), file=sys.stderr)
-    kept = keep_code([errors.get(code) == 0 for code in range(CODES)])
-    if errors.get(kept, 0):
-        raise RuntimeError(f"the read at the kept code {kept} missed {errors[kept]} bits")
-    return kept, splits
+        delay, split = figures[code]
+        print(f"delay_code{code}_ps = {delay * 1e12:.1f}")
+        print(f"split_code{code}_mv = {split * 1e3:.1f}")
+    print(f"code0_split_mv = {max(read_.split_v for read_ in reads if read_.code == 0) * 1e3:.1f}")
+    print(f"step_least_ps = {steps(figures).min() * 1e12:.1f}")
+    print(f"step_most_ps = {steps(figures).max() * 1e12:.1f}")
+    for row in (SLICE_NEAR_ROW, SLICE_FAR_ROW):
+        lag = min(read_.dummy_lag_s for read_ in reads if read_.row == row)
+        print(f"dummy_after_row{row}_ps = {lag * 1e12:.1f}")
 
 
 def run(folder, supply):
@@ -425,39 +364,42 @@ def run(folder, supply):
     current = cell.full(supply)
     loads = bitline_load(folder, supply, current)
     # the larger load splits last, and its own lag goes with it
-    capacitance, lag = max(loads)
-    sense_s, wordline = sense_timing(folder, supply)
+    bitline, dataline, lag = max(loads, key=lambda load: load[0] + load[1])
+    reads, wordline = run_slice(folder, supply)
+    print_sense_codes(reads)
+
+    far = far_reads(reads)
+    sense_s = [far[code].delay_s for code in range(CODES)]
     node = node_current(folder, supply, wordline, cell, 0 if cell is sides[0] else 1)
     print(f"model: the read line gives {node.charge() * 1e15:.3f} fC beyond the steady read current "
           f"while the wordline rises", file=sys.stderr)
-    path = ReadPath(supply, cell, capacitance, lag, wordline, sense_s, node_current=node)
+    path = ReadPath(supply, cell, bitline, lag, wordline, sense_s, node_current=node, dataline_f=dataline)
     save(path, folder / "model_parameters.json")
     print(f"model: Iread {sides[0].full(supply) * 1e6:.2f} uA (q side), {sides[1].full(supply) * 1e6:.2f} uA "
-          f"(qb side); CBL {loads[0][0] * 1e15:.2f} fF (bl), {loads[1][0] * 1e15:.2f} fF (blb); "
-          f"mux lag {loads[0][1] * 1e12:.1f} ps (bl), {loads[1][1] * 1e12:.1f} ps (blb)", file=sys.stderr)
-
-    model_splits = path.split_at_sense()
-    for code in range(CODES):
-        print(f"delay_code{code}_ps = {sense_s[code] * 1e12:.1f}")
-    steps = np.diff(sense_s) * 1e12
-    print(f"delay_step_least_ps = {steps.min():.1f}")
-    print(f"delay_step_most_ps = {steps.max():.1f}")
+          f"(qb side); CBL and CDL {loads[0][0] * 1e15:.2f} and {loads[0][1] * 1e15:.2f} fF (bl), "
+          f"{loads[1][0] * 1e15:.2f} and {loads[1][1] * 1e15:.2f} fF (blb)", file=sys.stderr)
+    print("model: mux lag against the drop " + ", ".join(f"{drop * 1e3:.0f} mV {value * 1e12:.1f} ps"
+                                                         for drop, value in zip(lag.drop_v, lag.lag_s)), file=sys.stderr)
     print(f"read_current_ua = {current * 1e6:.3f}")
-    print(f"bitline_ff = {capacitance * 1e15:.3f}")
-    print(f"mux_lag_ps = {lag * 1e12:.2f}")
+    print(f"bitline_ff = {bitline * 1e15:.3f}")
+    print(f"dataline_ff = {dataline * 1e15:.3f}")
+    print(f"mux_lag_ps = {lag(0.05) * 1e12:.2f}")
     print(f"node_charge_fc = {node.charge() * 1e15:.4f}")
 
-    try:
-        kept, transistor = transistor_read(folder)
-    except TrimFailure as failure:
-        print(f"model: the transistor read kept no code: {failure}", file=sys.stderr)
-        return 1
-    compared = {code: model_splits[code] for code in transistor}
-    for code in sorted(transistor):
-        print(f"model_split_code{code}_mv = {compared[code] * 1e3:.2f}")
-        print(f"transistor_split_code{code}_mv = {transistor[code] * 1e3:.2f}")
-    print(f"kept_code = {kept}")
-    print(f"split_error_pct = {split_error_pct(compared, transistor):.2f}")
+    model_splits = path.split_at_sense()
+    model = {code: model_splits[code] for code in COMPARED_CODES}
+    transistor = {code: far[code].split_v for code in COMPARED_CODES}
+    for code in range(CODES):
+        print(f"model_split_code{code}_mv = {model_splits[code] * 1e3:.2f}")
+        print(f"transistor_split_code{code}_mv = {far[code].split_v * 1e3:.2f}")
+    model_bitline = path.bitline_split(sense_s)
+    for code in range(CODES):
+        print(f"code {code}: bitline split at SAE {model_bitline[code] * 1e3:.2f} mV in the model, "
+              f"{far[code].bitline_split_v * 1e3:.2f} mV on transistors", file=sys.stderr)
+    print(f"split_error_pct = {split_error_pct(model, transistor):.2f}")
+    times = [sense_s[code] for code in SLOPE_CODES]
+    print(f"slope_ratio = {slope_ratio(times, [model_splits[code] for code in SLOPE_CODES], [transistor[code] for code in SLOPE_CODES]):.3f}")
+    print(f"time_shift_ps = {time_shift(path, times, [transistor[code] for code in SLOPE_CODES]) * 1e12:.1f}")
     return 0
 
 

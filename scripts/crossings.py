@@ -43,7 +43,7 @@ READ_CORNERS = [
 ]
 
 # shortest bench of each block, longest first
-BENCHES = ["function", "sense_codes", "leakage", "wordline_order", "sa_offset", "snm", "write_margin"]
+BENCHES = ["function", "model", "leakage", "wordline_order", "sa_offset", "snm", "write_margin"]
 TRIM_BENCH = {
     "name": "trim",
     "command": "python3 scripts/crossings_trim.py",
@@ -189,7 +189,7 @@ def plan():
     for bench in BENCHES:
         for crossing in CROSSINGS:
             # the rows of the sense delay are set at the 1.08 V of the production trim, whatever the corner
-            runs.append(Run(bench, crossing.name, "vdd=1.08" if bench == "sense_codes" else ""))
+            runs.append(Run(bench, crossing.name, "vdd=1.08" if bench == "model" else ""))
     return runs
 
 

@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
-"""Writes the whole-macro decks and the sense_codes slice, whose stimulus and preloads are too long to keep by hand."""
+"""Writes the whole-macro decks, whose stimulus and preloads are too long to keep by hand."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from twinport.benches import (CODES_FIRST_NS, LEAKAGE_WINDOWS_NS, SLICE_FAR_ROW, SLICE_NEAR_ROW,  # noqa: E402
-                              VDDP_ASLEEP, VSSA_ASLEEP, function_pattern, iref_pattern, leakage_pattern,
-                              power_pattern, sense_codes_reads)
-from twinport.pattern import (BIAS_PRELOAD_V, COLUMNS, PERIOD_NS, ROWS, asleep, power_up, preload,  # noqa: E402
-                              stimulus)
+from twinport.benches import (LEAKAGE_WINDOWS_NS, VDDP_ASLEEP, VSSA_ASLEEP, function_pattern,  # noqa: E402
+                              iref_pattern, leakage_pattern, power_pattern)
+from twinport.pattern import COLUMNS, PERIOD_NS, ROWS, asleep, power_up, preload, stimulus  # noqa: E402
 from twinport.readback import pin_names  # noqa: E402
 from twinport.sense_timing import bench_nodes  # noqa: E402
 
@@ -134,114 +132,12 @@ def leakage_deck():
               ".endc", ".include $ROOT/spice/twinport.spice", ".end"]
     return "\n".join(lines) + "\n"
 
-# sense_codes: port a's read path with one bit slice drawn in full
-SLICE_COLUMNS = 4
-SLICE_OTHER_COLUMNS = COLUMNS - SLICE_COLUMNS
-
-
-def stepped(values, level_of):
-    """PWL points that hold each read's value from the falling edge before its rising edge."""
-    points = [(0.0, level_of(values[0]))]
-    for index in range(1, len(values)):
-        change = CODES_FIRST_NS + index * PERIOD_NS - PERIOD_NS / 2
-        points += [(change, level_of(values[index - 1])), (change + 0.05, level_of(values[index]))]
-    return " ".join(f"{time:g}n {level}" for time, level in points)
-
-
-def sense_codes_deck():
-    reads = sense_codes_reads()
-    rows = [row for row, _ in reads]
-    codes = [code for _, code in reads]
-    addresses = [row * 4 + 3 for row in rows]
-    high = "{vdd}"
-    bit_level = lambda bit: (lambda value: high if (value >> bit) & 1 else "0")
-    stop = CODES_FIRST_NS + len(reads) * PERIOD_NS
-    lines = ["sense_codes: split at sense enable against the trim code, port a read path", NOTE,
-             "* port logic, timer, row decoder, delay line and bias as in the top netlist, with the",
-             "* 16 x 4 cells, precharge, mux, write driver and sense amplifier of bit 3 drawn in full",
-             "* and the other three bits as lumped loads; after a first read that settles the slice,",
-             "* reads of row 0 word 3 (holding 0) and row 15 word 3 (holding 1) at each code from 0 to 7;",
-             "* benches/sense_codes_post.py prints the",
-             "* delay from the dummy row gate to SAE and the split at the sense amplifier gates at",
-             "* SAE for each code, and the steps between codes; every corner, 5 CPU minutes", "",
-             "vdd vdd 0 {vdd}", "iref 0 iref dc 10u", "riref iref 0 10meg", "ciref iref 0 200f",
-             "xbias iref vbn vbn_b 0 twinport_bias", "cvbn vbn 0 10f", "cvbn_b vbn_b 0 10f"]
-    for bit in range(3):
-        lines.append(f"vtrim{bit} trim{bit} 0 pwl({stepped(codes, bit_level(bit))})")
-    lines += ["vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})", "vclamp clamp 0 dc 0",
-              f"vclk clk_src 0 pulse(0 {{vdd}} {CODES_FIRST_NS:g}n 50p 50p {PERIOD_NS / 2 - 0.05:g}n {PERIOD_NS:g}n)",
-              "rclk clk_src clk 100", "vce ce 0 dc {vdd}", "vwe we 0 dc 0"]
-    for bit in range(6):
-        lines.append(f"vaddr{bit} addr{bit} 0 pwl({stepped(addresses, bit_level(bit))})")
-    lines += [f"vd{bit} d{bit} 0 dc 0" for bit in range(4)]
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
-    lines += ["", "* port a path as in the top netlist, with the periphery on vdd and no sleep block",
-              "xport clk rst_n clr_n ce we addr5 addr4 addr3 addr2 addr1 addr0 d3 d2 d1 d0 go we_q",
-              "+ row3 row2 row1 row0 col3 col2 col1 col0 d_q3 d_q2 d_q1 d_q0 vdd 0 twinport_port",
-              "xtimer clk go we_q done sae dwl rst_n col0 col1 col2 col3 pre_n wlen wl_on rsel_n0 rsel_n1 rsel_n2",
-              "+ rsel_n3 wsel0 wsel1 wsel2 wsel3 wren clk_n arm clr_n vdd 0 twinport_timer",
-              f"xrowdec row3 row2 row1 row0 wlen clamp {wordlines} dwl vdd 0 twinport_rowdec",
-              "xdelay wl_on we_q clk_n arm trim2 trim1 trim0 vbn sae done vdd 0 twinport_delay", "",
-              "* bit 3: columns 12 to 15 as local columns 0 to 3, port b's side idle and precharged"]
-    for row in range(ROWS):
-        for column in range(SLICE_COLUMNS):
-            lines.append(f"xr{row}c{column} wl{row} 0 bl{column} blb{column} vdd vdd vdd 0 0 twinport_bitcell")
-    # wire of the drawn array's extraction, 18 fF a bitline and 32 fF a wordline
-    lines.append("* bitline and wordline wire as extracted from the drawn array")
-    for column in range(SLICE_COLUMNS):
-        lines += [f"cbl{column} bl{column} 0 18f", f"cblb{column} blb{column} 0 18f",
-                  f"xpre{column} pre_n bl{column} blb{column} vdd twinport_precharge"]
-    lines += ["xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rsel_n0 rsel_n1 rsel_n2 rsel_n3 wsel0 wsel1 wsel2 wsel3",
-              "+ dl dlb wd wdb vdd 0 twinport_colmux",
-              "xwrite d_q3 wren wd wdb vdd 0 twinport_wdriver", "xsense dl dlb sae q vdd 0 twinport_sense",
-              "cq q 0 10f", "",
-              "* the other three bits, lumped; m sits on kit devices only",
-              f"xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u m={2 * SLICE_OTHER_COLUMNS}",
-              f"xeq_load vdd pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u m={SLICE_OTHER_COLUMNS}"]
-    for word in range(4):
-        lines += [f"xrsel_load{word} vdd rsel_n{word} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m=6",
-                  f"xwsel_load{word} vdd wsel{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m=6"]
-    lines += ["xsae_load_tail 0 sae 0 0 sg13_lv_nmos w=4u l=0.13u m=3",
-              "xsae_load_reset_out vdd sae vdd vdd sg13_lv_pmos w=1.5u l=0.13u m=6",
-              "xsae_load_reset_in vdd sae vdd vdd sg13_lv_pmos w=1u l=0.13u m=6"]
-    for row in range(ROWS):
-        lines += [f"xwl{row}_load vdd wl{row} 0 0 sg13_lv_nmos w=0.15u l=0.13u m={2 * SLICE_OTHER_COLUMNS}",
-                  f"cwl{row} wl{row} 0 32f"]
-    lines += ["", "* long wires of the port, estimates from the top netlist"]
-    for node, femto in [("pre_n", 26), ("wlen", 13), ("sae", 13), ("wren", 13)]:
-        lines.append(f"c{node} {node} 0 {femto}f")
-    for word in range(4):
-        lines += [f"crsel_n{word} rsel_n{word} 0 13f", f"cwsel{word} wsel{word} 0 13f"]
-    lines += [f"ctrim{bit} trim{bit} 0 20f" for bit in range(3)]
-    lines += ["", "* cells hold 0 in row 0 and 1 in row 15 of column 3, a checkerboard elsewhere"]
-    for row in range(ROWS):
-        for column in range(SLICE_COLUMNS):
-            if column == 3 and row in (SLICE_NEAR_ROW, SLICE_FAR_ROW):
-                value = int(row == SLICE_FAR_ROW)
-            else:
-                value = (row + column) % 2
-            q, qb = ("{vdd}", "0") if value else ("0", "{vdd}")
-            lines.append(f".ic v(xr{row}c{column}.q)={q} v(xr{row}c{column}.qb)={qb}")
-    precharged = ["dl", "dlb", "pre_n", "xrowdec.dummy_n"] + [f"{line}{column}" for column in range(SLICE_COLUMNS)
-                                                              for line in ("bl", "blb")]
-    precharged += [f"xrowdec.wl{row}_n" for row in range(ROWS)]
-    lines += [f".ic v({node})={{vdd}}" for node in precharged]
-    lines += [f".ic v({node})=0" for node in ["wlen", "wren"] + [f"wl{row}" for row in range(ROWS)]]
-    lines.append(f".ic v(vbn)={BIAS_PRELOAD_V} v(vbn_b)={BIAS_PRELOAD_V} v(iref)={BIAS_PRELOAD_V}")
-    saved = "v(clk) v(xrowdec.dummy_n) v(sae) v(dl) v(dlb) v(q) v(wl0) v(wl15) v(dwl)"
-    lines += ["", ".option klu method=gear reltol=1e-4", f".tran 10p {stop:g}n 0 0.1n uic", ".control",
-              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}", "run",
-              f"wrdata sense_codes.data {saved}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("benches")
     (out / "function.sp").write_text(function_deck())
     (out / "power.sp").write_text(power_deck())
     (out / "iref_ramp.sp").write_text(iref_ramp_deck())
     (out / "leakage.sp").write_text(leakage_deck())
-    (out / "sense_codes.sp").write_text(sense_codes_deck())
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Production trim at 1.08 V on model dies, from the model bench's parameters and the sa_offset bench's samples.
 
-    production_trim.py MODEL_PARAMETERS SA_OFFSET_RUNS [--dies 1000] [--seed 1]
+    production_trim.py MODEL_PARAMETERS SA_OFFSET_RUNS [--corner C] [--dies 1000] [--seed 1]
 
 MODEL_PARAMETERS is the model_parameters.json of a model bench run at 1.08 V,
-SA_OFFSET_RUNS the folder of an sa_offset run with one sub-folder a sample.
+SA_OFFSET_RUNS the folder of an sa_offset run with one sub-folder a sample;
+with --corner, only the sub-folders of that corner's samples (C_sample_N).
 """
 
 import argparse
@@ -23,10 +24,10 @@ from twinport.trim import CODES  # noqa: E402
 TRIM_VDD = 1.08
 
 
-def offsets_of(folder):
-    logs = sorted(Path(folder).glob("*/run.log"))
+def offsets_of(folder, corner=None):
+    logs = sorted(Path(folder).glob("*/run.log" if corner is None else f"{corner}_sample_*/run.log"))
     if not logs:
-        raise ProductionError(f"no sa_offset sample logs in {folder}")
+        raise ProductionError(f"no sa_offset sample logs in {folder}" + (f" at {corner}" if corner else ""))
     return [offset_from_log(log.read_text()) for log in logs]
 
 
@@ -34,6 +35,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("parameters")
     parser.add_argument("offsets")
+    parser.add_argument("--corner")
     parser.add_argument("--dies", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
@@ -42,7 +44,7 @@ def main():
         path = load(args.parameters)
         if abs(path.supply - TRIM_VDD) > 1e-3:
             raise ProductionError(f"the parameters were fitted at {path.supply:g} V, not at {TRIM_VDD:g} V")
-        samples = offsets_of(args.offsets)
+        samples = offsets_of(args.offsets, args.corner)
         sigma = offset_sigma(samples)
         splits = path.split_at_sense()
         offsets = draw_offsets(args.dies, sigma, args.seed)
@@ -53,9 +55,10 @@ def main():
         return 1
 
     amplifiers = PORTS * BITS
-    print(f"production trim at {TRIM_VDD:g} V on {args.dies} model dies, seed {args.seed}, "
+    where = f" at {args.corner}" if args.corner else ""
+    print(f"production trim{where} at {TRIM_VDD:g} V on {args.dies} model dies, seed {args.seed}, "
           f"march C- on both ports, {amplifiers} amplifiers a die")
-    print(f"amplifier offset sigma {sigma * 1e3:.2f} mV from {len(samples)} sa_offset samples")
+    print(f"amplifier offset sigma {sigma * 1e3:.2f} mV from {len(samples)} sa_offset samples{where}")
     print("code  SAE (ps)  split (mV)  P read fail  P die pass")
     failure = read_failure(splits, sigma)
     for code in range(CODES):

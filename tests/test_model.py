@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from twinport.model import (ModelError, NodeCurrent, ReadCurrent, ReadPath, Wordline, failure_table, load,
-                            read_failure, save, split_error_pct, weaker)
+from twinport.model import (ModelError, MuxLag, NodeCurrent, ReadCurrent, ReadPath, Wordline, failure_table, load,
+                            read_failure, save, slope_ratio, split_error_pct, time_shift, weaker)
 
 SUPPLY = 1.2
 CELL_A = 40e-6
@@ -253,3 +253,89 @@ def test_garbled_file_fails(tmp_path):
         load(tmp_path / "short.json")
     with pytest.raises(ModelError):
         load(tmp_path / "missing.json")
+
+
+# slope and time shift against the transistors
+
+def test_slope_ratio_of_two_lines():
+    times = np.array([0.5, 0.6, 0.7]) * 1e-9
+    transistor = 2e9 * times
+    assert slope_ratio(times, 1.5e9 * times + 0.01, transistor) == pytest.approx(0.75)
+    assert slope_ratio(times[::-1], 1.5e9 * times[::-1], transistor[::-1]) == pytest.approx(0.75)
+
+
+def test_slope_ratio_of_a_flat_transistor_split_fails():
+    with pytest.raises(ModelError):
+        slope_ratio([0.5e-9, 0.6e-9], [0.1, 0.2], [0.1, 0.1])
+
+
+def test_time_shift_of_a_constant_current():
+    # 2 mV a ps, so a transistor split 20 mV above the model's is reached 10 ps later
+    times = [0.2e-9, 0.3e-9]
+    transistor = [CELL_A / BITLINE_F * when + 0.02 for when in times]
+    assert time_shift(path(), times, transistor) == pytest.approx(10e-12, abs=0.5e-12)
+    lower = [CELL_A / BITLINE_F * when - 0.02 for when in times]
+    assert time_shift(path(), times, lower) == pytest.approx(-10e-12, abs=0.5e-12)
+
+
+def test_time_shift_out_of_reach_fails():
+    with pytest.raises(ModelError):
+        time_shift(path(linear_in_bitline(40e-6 / SUPPLY)), [0.2e-9], [2 * SUPPLY])
+
+
+# mux lag against the bitline's drop
+
+def test_flat_mux_lag_table_matches_one_time_constant():
+    tau = 30e-12
+    times = np.array([0.3, 0.6]) * 1e-9
+    table = MuxLag([0.0, 0.5], [tau, tau])
+    assert np.allclose(path(mux_s=table).split(times), path(mux_s=tau).split(times), rtol=1e-6)
+
+
+def test_mux_lag_that_grows_with_the_drop_lowers_the_split():
+    times = np.array([0.3, 0.6]) * 1e-9
+    growing = MuxLag([0.0, 0.1, 0.3], [20e-12, 40e-12, 80e-12])
+    assert np.all(path(mux_s=growing).split(times) < path(mux_s=20e-12).split(times))
+    assert np.all(path(mux_s=growing).split(times) > path(mux_s=80e-12).split(times))
+
+
+def test_mux_lag_table_survives_a_file(tmp_path):
+    model = path(mux_s=MuxLag([0.0, 0.2], [30e-12, 50e-12]))
+    save(model, tmp_path / "model.json")
+    assert np.allclose(load(tmp_path / "model.json").split_at_sense(), model.split_at_sense())
+
+
+@pytest.mark.parametrize("table", [{"drop_v": [0.0, 0.1], "lag_s": [30e-12, -1e-12]},
+                                   {"drop_v": [0.1, 0.0], "lag_s": [30e-12, 40e-12]},
+                                   {"drop_v": [0.0, 0.1], "lag_s": [30e-12]},
+                                   {"drop": [0.0, 0.1], "lag_s": [30e-12, 40e-12]}])
+def test_garbled_mux_lag_table_fails(table):
+    with pytest.raises(ModelError):
+        path(mux_s=table)
+
+
+# dataline behind the mux
+
+def test_two_nodes_share_a_constant_current():
+    bitline_f, dataline_f, tau = 10e-15, 10e-15, 30e-12
+    model = ReadPath(SUPPLY, constant(), bitline_f, tau, WORDLINE, SENSE_S, dataline_f=dataline_f)
+    times = np.array([0.02, 0.1, 0.3]) * 1e-9
+    total = bitline_f + dataline_f
+    settle = bitline_f * tau / total
+    # the dataline trails the bitline by I tau / Ctotal once settled, and together they hold I t
+    gap = -CELL_A * tau / total * (1 - np.exp(-times / settle))
+    assert np.allclose(model.split(times), (CELL_A * times + bitline_f * gap) / total, rtol=1e-4)
+    assert np.allclose(model.bitline_split(times), (CELL_A * times - dataline_f * gap) / total, rtol=1e-4)
+
+
+def test_bitline_alone_falls_faster_than_the_lumped_load():
+    lumped = path(mux_s=30e-12)
+    split = ReadPath(SUPPLY, constant(), BITLINE_F / 2, 30e-12, WORDLINE, SENSE_S, dataline_f=BITLINE_F / 2)
+    times = np.array([0.05, 0.3]) * 1e-9
+    assert np.all(split.bitline_split(times) > lumped.bitline_split(times))
+    assert np.all(split.split(times) > lumped.split(times))
+
+
+def test_dataline_without_a_mux_fails():
+    with pytest.raises(ModelError):
+        ReadPath(SUPPLY, constant(), BITLINE_F, 0.0, WORDLINE, SENSE_S, dataline_f=5e-15)

@@ -95,7 +95,7 @@ def leakage_pattern():
     return pattern
 
 
-# sense_codes: reads of port a's slice bench, one clock period apart from the first edge;
+# reads of the model bench's read path slice, one clock period apart from the first edge;
 # vbn drops from its preload to about 0.05 V at the uic start, and with a filter for each port
 # the mirror takes it back to within 1 mV of 0.473 V only after 45 ns at ss, where a code 0 read
 # at 30 ns had fired SAE 14 ps late, so the first edge waits as long as the macro's power-up

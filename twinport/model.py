@@ -1,23 +1,23 @@
 """Bitline split at the sense amplifier gates against time, and the read failure probability against trim code.
 
-The discharging bitline of a read follows
+The discharging bitline of a read and the amplifier gate behind the column
+mux form two nodes joined by the mux,
 
-    dVBL/dt = -(Iread(VBL, VWL(t)) + Inode(t)) / CBL
+    CBL dVBL/dt = -(Iread(VBL, VWL(t)) + Inode(t)) - CDL dVDL/dt
+    dVDL/dt = (VBL - VDL) / tau_mux(VDD - VBL)
 
-from VBL = VDD, where Iread is the current of one cell with both wordlines at
-VWL, VWL(t) the wordline as the row decoder drives it, and CBL the bitline with
-the column mux and the amplifier input load. Inode is what the read line gives
-beyond the steady Iread while the wordline rises, less what the other line of
-the pair gives: the charge that lifts the cell's 0 node to its read level, net
-of the pass gates' coupling, from a transient of one cell under VWL(t) with
-both lines held at VDD. The amplifier gate behind the mux
-lags the bitline by the mux time constant,
-
-    dVDL/dt = (VBL - VDL) / tau_mux,
-
-and the split is VDD - VDL, the other line staying at VDD. Sense enable fires
-tSAE(code) after the same start as VWL(t). A read fails when the amplifier
-offset, Gaussian with sigma_os, exceeds the split the wrong way:
+from VBL = VDL = VDD, where Iread is the current of one cell with both
+wordlines at VWL, VWL(t) the wordline as the row decoder drives it, CBL the
+bitline on its own side of the mux and CDL the dataline with the amplifier
+input. Inode is what the read line gives beyond the steady Iread while the
+wordline rises, less what the other line of the pair gives: the charge that
+lifts the cell's 0 node to its read level, net of the pass gates' coupling,
+from a transient of one cell under VWL(t) with both lines held at VDD. The
+mux time constant grows as the bitline falls, since the pmos pass gate's
+drive falls with its source. The split is VDD - VDL, the other line staying
+at VDD. Sense enable fires tSAE(code) after the same start as VWL(t). A read
+fails when the amplifier offset, Gaussian with sigma_os, exceeds the split
+the wrong way:
 
     P(code) = Phi(-dV(tSAE(code)) / sigma_os)
 """
@@ -136,11 +136,40 @@ class NodeCurrent:
         return {"time_s": self.time_s.tolist(), "amps": self.amps.tolist()}
 
 
+class MuxLag:
+    """tau_mux against the bitline's drop below the supply, held at its ends outside the table."""
+
+    def __init__(self, drop_v, lag_s):
+        self.drop_v = axis("mux lag drops", drop_v)
+        self.lag_s = levels("mux lags", lag_s, self.drop_v)
+        if np.any(self.lag_s <= 0):
+            raise ModelError("a mux lag must be above 0")
+
+    def __call__(self, drop_v):
+        return float(np.interp(drop_v, self.drop_v, self.lag_s))
+
+    def as_dict(self):
+        return {"drop_v": self.drop_v.tolist(), "lag_s": self.lag_s.tolist()}
+
+
+def mux_lag(value):
+    """A MuxLag from a table or a MuxLag; a number is one lag at every drop, and 0 a mux with no lag."""
+    if isinstance(value, MuxLag):
+        return value
+    if isinstance(value, dict):
+        try:
+            return MuxLag(**value)
+        except TypeError as error:
+            raise ModelError(f"mux lag table is garbled: {error}") from None
+    lag = positive("mux time constant", value, allow_zero=True)
+    return None if lag == 0 else MuxLag([0.0, 1.0], [lag, lag])
+
+
 class ReadPath:
     """Parameters of one corner and supply, each fitted from a block run there."""
 
     def __init__(self, supply, read_current, bitline_f, mux_s, wordline, sense_s, offset_sigma_v=None,
-                 node_current=None):
+                 node_current=None, dataline_f=0.0):
         self.supply = positive("supply", supply)
         if node_current is not None and not isinstance(node_current, NodeCurrent):
             raise ModelError("the node current must be a NodeCurrent")
@@ -149,7 +178,10 @@ class ReadPath:
             raise ModelError("the read path needs a ReadCurrent and a Wordline")
         self.read_current = read_current
         self.bitline_f = positive("bitline capacitance", bitline_f)
-        self.mux_s = positive("mux time constant", mux_s, allow_zero=True)
+        self.mux = mux_lag(mux_s)
+        self.dataline_f = positive("dataline capacitance", dataline_f, allow_zero=True)
+        if self.dataline_f and self.mux is None:
+            raise ModelError("a dataline capacitance needs a mux time constant")
         self.wordline = wordline
         times = np.asarray(sense_s, dtype=float)
         if times.shape != (CODES,) or not np.all(np.isfinite(times)):
@@ -161,21 +193,29 @@ class ReadPath:
 
     def split(self, times_s):
         """Split at the amplifier gates at each time, in V."""
+        return self.levels(times_s)[1]
+
+    def bitline_split(self, times_s):
+        """Split on the bitlines, ahead of the mux, at each time, in V."""
+        return self.levels(times_s)[0]
+
+    def levels(self, times_s):
+        """(bitline split, split at the amplifier gates) at each time, in V."""
         times = np.atleast_1d(np.asarray(times_s, dtype=float))
         if not np.all(np.isfinite(times)):
             raise ModelError("split times must be finite")
         start = self.wordline.time_s[0]
         end = float(times.max())
         if end <= start:
-            return np.zeros_like(times)
+            return np.zeros_like(times), np.zeros_like(times)
 
         def slope(time, state):
             bitline, dataline = state
             current = self.read_current(bitline, self.wordline(time))
             if self.node_current is not None:
                 current += self.node_current(time)
-            follow = (bitline - dataline) / self.mux_s if self.mux_s > 0 else 0.0
-            return [-current / self.bitline_f, follow]
+            follow = 0.0 if self.mux is None else (bitline - dataline) / self.mux(self.supply - bitline)
+            return [-(current + self.dataline_f * follow) / self.bitline_f, follow]
 
         # the wordline and node current tables have corners a few ps apart, so the step is held below them
         corners = [self.wordline.time_s] + ([] if self.node_current is None else [self.node_current.time_s])
@@ -186,8 +226,9 @@ class ReadPath:
             raise ModelError(f"the split did not integrate: {solution.message}")
         inside = np.clip(times, start, end)
         levels = solution.sol(inside)
-        dataline = levels[0] if self.mux_s == 0 else levels[1]
-        return np.where(times > start, self.supply - dataline, 0.0)
+        dataline = levels[0] if self.mux is None else levels[1]
+        return (np.where(times > start, self.supply - levels[0], 0.0),
+                np.where(times > start, self.supply - dataline, 0.0))
 
     def split_at_sense(self):
         """Split at SAE for codes 0 to 7, in V."""
@@ -201,7 +242,8 @@ class ReadPath:
 
     def as_dict(self):
         return {"supply": self.supply, "read_current": self.read_current.as_dict(), "bitline_f": self.bitline_f,
-                "mux_s": self.mux_s, "wordline": self.wordline.as_dict(), "sense_s": self.sense_s.tolist(),
+                "mux_s": 0.0 if self.mux is None else self.mux.as_dict(), "wordline": self.wordline.as_dict(),
+                "sense_s": self.sense_s.tolist(), "dataline_f": self.dataline_f,
                 "offset_sigma_v": self.offset_sigma_v,
                 "node_current": None if self.node_current is None else self.node_current.as_dict()}
 
@@ -211,7 +253,7 @@ class ReadPath:
             node = data.get("node_current")
             return cls(data["supply"], ReadCurrent(**data["read_current"]), data["bitline_f"], data["mux_s"],
                        Wordline(**data["wordline"]), data["sense_s"], data.get("offset_sigma_v"),
-                       None if node is None else NodeCurrent(**node))
+                       None if node is None else NodeCurrent(**node), data["dataline_f"])
         except (KeyError, TypeError) as error:
             raise ModelError(f"read path parameters are incomplete: {error}") from None
 
@@ -254,6 +296,36 @@ def split_error_pct(model_v, transistor_v):
             raise ModelError(f"transistor split at code {code} is exactly 0, so no relative error can be taken")
         worst = max(worst, abs(model - transistor) / abs(transistor) * 100)
     return worst
+
+
+def slope_ratio(times_s, model_v, transistor_v):
+    """Slope of the model's split against SAE time over the transistors', each a least-squares line."""
+    times = np.asarray(times_s, dtype=float)
+    if len(times) < 2 or len(set(times.tolist())) < 2:
+        raise ModelError("a slope needs two SAE times or more")
+    model = np.polyfit(times, np.asarray(model_v, dtype=float), 1)[0]
+    transistor = np.polyfit(times, np.asarray(transistor_v, dtype=float), 1)[0]
+    if transistor <= 0:
+        raise ModelError("the transistors' split does not grow with the code")
+    return float(model / transistor)
+
+
+def time_shift(path, times_s, transistor_v, reach_s=1e-9):
+    """Mean time by which the model reaches each transistor split after the transistors do, in s.
+
+    A positive shift means that the model runs behind.
+    """
+    shifts = []
+    for when, target in zip(times_s, transistor_v):
+        grid = np.linspace(path.wordline.time_s[0], when + reach_s, 4000)
+        split = np.maximum.accumulate(path.split(grid))
+        if split[-1] < target:
+            raise ModelError(f"the model does not reach {target * 1e3:.1f} mV within {reach_s * 1e12:.0f} ps "
+                             f"of the transistors")
+        first = int(np.argmax(split >= target))
+        shifts.append(float(np.interp(target, split[max(first - 1, 0):first + 1],
+                                      grid[max(first - 1, 0):first + 1])) - when)
+    return float(np.mean(shifts))
 
 
 def save(path, filename):
