@@ -50,13 +50,15 @@ WORDLINE_STEP_V = 0.04
 WORDLINE_GRID_S = 2e-12
 
 # precharge holds both lines until PRECHARGE_OFF_NS, because under uic the floating lines
-# came out of the first ps 0.1 V above the supply; the sink then runs for 0.4 ns on each
-# line in turn, enough to take it 0.3 V below the supply
+# came out of the first ps 0.1 V above the supply; the sink then runs for 0.8 ns on each
+# line in turn, since at ss 0.4 ns took the dataline only 0.2 V below the supply
 PRECHARGE_OFF_NS = 0.2
-SINK_ON_NS = ((0.3, 0.7), (0.8, 1.2))
-BITLINE_STOP_NS = 1.25
-# the fit leaves out the sink's 20 ps edges
+SINK_ON_NS = ((0.3, 1.1), (1.2, 2.0))
+BITLINE_STOP_NS = 2.05
+# the fit takes the sink's first 0.4 ns after its 20 ps edge, where the line is within about
+# 0.4 V of the supply
 SINK_SETTLE_S = 30e-12
+FIT_WINDOW_S = 0.4e-9
 FIT_STEP_S = 1e-12
 # the mux lag rose from 34 ps 10 mV below the supply to 62 ps 250 mV below it (tt, 1.08 V),
 # so the model takes it against the drop
@@ -225,7 +227,7 @@ def bitline_load(folder, supply, current_a):
     loads = []
     for (on, off), line, data in zip(SINK_ON_NS, ("v(bl3)", "v(blb3)"), ("v(dl)", "v(dlb)")):
         begin, end = on * 1e-9, off * 1e-9
-        grid = np.arange(begin + SINK_SETTLE_S, end - SINK_SETTLE_S, FIT_STEP_S)
+        grid = np.arange(begin + SINK_SETTLE_S, begin + FIT_WINDOW_S, FIT_STEP_S)
         falls = [-np.gradient(np.interp(grid, time, waves[name]), grid) for name in (line, data)]
         (bitline, dataline), *_ = np.linalg.lstsq(np.vstack(falls).T, np.full(len(grid), current_a), rcond=None)
         if bitline <= 0 or dataline <= 0:

@@ -1336,6 +1336,67 @@ spread alone, at the model's 1.6 mV a ps, is the 7.6 mV by which the model
 trails at code 0. At ss code 0 fires SAE 15 ps before row 15's wordline
 reaches half supply, and code 1 25 ps after it.
 
+Model against the read path slice
+---------------------------------
+
+The model bench now runs in the sign-off at every corner and compares the
+model with the read path slice rather than with a whole-macro read. The slice
+holds port A's logic, timer, row decoder, delay line and bias, and bit 3's four
+columns of the extracted array with their precharge, mux, write driver and
+amplifier. Port B's row 15 opens beside every read, and its bitlines are held
+by their precharge, so that port A's reads of row 15 are the worst read of the
+specification in the state of the model's cell sweep. model_agreement takes
+codes 1 to 7 of those reads. The figures below are ``signoff sim`` runs of
+the model bench at tt and 1.08 V on the extracted array (2026-12-24).
+
+Port B's wordline first came from a second row decoder on port A's WLEN. The
+extra load slowed WLEN, so the dummy row gate fell about 60 ps later against
+the delay line's start, and code 0 fired SAE 52 ps after the gate instead of
+114 ps. Port B then got a timer of its own, driven from port A's logic. Its
+wordline opened about 125 ps ahead of port A's, because the delay line's 6.7 um of
+gate on WL_ON, which the timer drives from a single inverter, slows port A's
+WLEN by that much. With port B's own delay line on its WL_ON, both wordlines
+cross half supply within 2 ps. The bench now fails a read where they are more
+than 30 ps apart.
+
+With port B's row open the split at code 1 is 26.2 mV on row 15, against
+28.2 mV on row 0 beside port B's open row 15. The model with one lumped CBL of
+40.8 fF and a mux lag of 46.9 ps (taken 150 mV below the supply) gave 42.4%:
+15.1 against 26.2 mV at code 1 and 162.5 against 178.7 mV at code 7, running
+19.6 ps behind with a slope ratio of 1.068 over codes 5 to 7. The state of the
+reference read was therefore not the cause. The bitline split ahead of the mux
+showed it: the model's was 39.5 against 51.2 mV at code 1. A least-squares fit
+of the sink current in the bitline run to both lines' slopes parts the load
+into 21.2 fF on the bitline and 21.4 fF behind the mux, most of it the
+amplifier's 12 um input pair. In the first tens of ps of a read the bitline
+falls at the rate of its own 21 fF, and the dataline charges through the mux
+later. The mux lag itself grows from 35 ps 20 mV below the supply to 62 ps
+250 mV below it, as the pmos pass gate loses drive with its source.
+
+The model now has two nodes joined by the mux, with the lag against the
+bitline's drop (twinport/model.py). On the same run the bitline split agrees
+within 1% at every code and the split at the amplifier gates within 7.4%
+(24.3 against 26.2 mV at code 1, 172.8 against 178.7 mV at code 7), 6.3 ps
+behind with a slope ratio of 0.974. The remaining gap is in the mux, whose lag
+is taken on a constant-current ramp. The figures at every corner are in the
+README, from the CI run.
+
+Bitlines above the supply after the amplifier's reset
+-----------------------------------------------------
+
+In the model bench's slice at tt and 1.08 V, SAE falls at the next rising
+clock edge and both datalines of the selected bit rise to 1.41 V, and the
+selected bitline pair to 1.34 V, although precharge is on. The StrongARM's
+reset lifts its input pair's drains and tail by about a volt, and the 12 um
+input pair couples that into the datalines and, through the selected mux, into
+the bitlines. The 0.4 um precharge pmos brings the pair back within about 0.6
+ns, and the next read starts with both lines about 70 mV above the supply.
+Both lines move together, so the split is not changed, and every read row is
+met. The lines do stand up to 0.33 V above the supply for a few hundred ps
+each access; at 1.32 V it has not been measured on its own. This is not
+mended. A mend must keep the amplifier's input load and its reset timing, for
+example a clamp of the datalines while SAE resets.
+
 Trim on mismatch dies
 ---------------------
 

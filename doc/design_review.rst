@@ -32,10 +32,10 @@ of the pending list, named in the last column.
      - The model cannot agree with transistors at codes 0 and 7, where the
        split saturates or is near zero.
      - breaks model agreement
-     - The model is compared at the kept code and the code below, and it
-       integrates the read current against bitline voltage.
-     - model bench, run outside CI by ``make model``; model_agreement is
-       pending
+     - The model integrates the read current against bitline voltage, and
+       is compared at codes 1 to 7 of the read path slice, where the split
+       at code 1 is tens of mV at every corner.
+     - model bench in the sign-off (model_agreement)
    * - R3
      - A weak or late IREF fires SAE after the wordline closed, and standby
        draws IREF.
@@ -73,8 +73,8 @@ of the pending list, named in the last column.
        five.
      - costs margin
      - Bitline to SAE is budgeted at 0.2 ns and the trim step at 20 to 40 ps.
-     - sense_codes bench (sense_step_least, sense_step_most) at every
-       corner; the model bench prints the delay per code (``make model``)
+     - model bench (sense_step_least, sense_step_most, and the delay per
+       code) at every corner
    * - R8
      - Standby cannot meet 3 nA per bit with the periphery powered.
      - breaks standby
@@ -170,9 +170,8 @@ of the pending list, named in the last column.
      - SAE is one inverter after a starved ramp that starts beside WLEN on
        reads only; switched MIM units set the slope, so code 0 fires before
        the bitlines split and each code adds 20 to 40 ps at every corner.
-     - sense_codes bench (sense_code0_early, sense_step_least,
+     - model bench (sense_code0_early, sense_step_least,
        sense_step_most); trim bench, where code 0 still passes at ss
-       (trim_code0_ss, pending)
    * - F5
      - The wordline stays open 0.9 to 1.3 ns after SAE and precharge starts
        before it falls.
@@ -227,7 +226,7 @@ of the pending list, named in the last column.
        filter. The goal is met at ss, tt and ff and missed at sf and fs after
        three attempts, which are in the design notes, section Split over
        offset sigma.
-     - sense_codes bench (code 0 split, steps, split per code); sa_offset
+     - model bench (code 0 split, steps, split per code); sa_offset
        bench; goal split_over_offset_sigma, pending while below 6
    * - H2
      - split_balance compared reads with different histories (0.711 at tt),
@@ -242,23 +241,29 @@ of the pending list, named in the last column.
      - The model bench ran outside CI, so model_agreement was never measured
        there.
      - breaks model agreement
-     - Not built yet: the model bench moves into the sign-off configuration
-       against a read-path slice.
-     - pending row model_agreement
+     - The model bench is in the sign-off configuration at every corner, and
+       compares the model with the read path slice on the extracted array at
+       codes 1 to 7. The sense_codes bench is folded into it and its rows keep
+       their names.
+     - model bench in CI (model_agreement, sense_code0_early,
+       sense_step_least, sense_step_most)
    * - H4
      - The model takes its read current with both wordlines high while its
        reference read had the other port idle.
      - breaks model agreement
-     - Not built yet: model and reference read in one state, with port B's
-       wordline up on the same row.
-     - pending row model_agreement
+     - The slice opens port B's row 15 beside every read with its bitlines
+       precharged. The gap was not the state but the lumped load: half of the
+       bitline load sits behind the mux, so the model has two nodes and a mux
+       lag against the drop (design notes, Model against the read path slice).
+     - model bench at every corner: split per code, slope_ratio and
+       time_shift_ps over codes 5 to 7
    * - H5
      - A start from the far end of the dummy wordline would put code 0 at
        30 to 55 mV, and the dummy wordline was lighter than a drawn row.
      - costs margin
      - The start stays beside the WLEN buffer. The dummy wordline carries
        four 8 fF loads, the load of an extracted row.
-     - sense_code0_early; sense_codes bench prints the dummy wordline's far
+     - sense_code0_early; the model bench prints the dummy wordline's far
        end against rows 0 and 15 (dummy_after_row0_ps, dummy_after_row15_ps)
    * - H6
      - The trim bench's coupling sweep ran three transients beside the

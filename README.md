@@ -147,12 +147,11 @@ OpenROAD flow:
     make logic-test
     make flow
 
-Outside CI, the model bench at every corner (about 10 CPU minutes a corner),
-the production trim on 1000 model dies at one corner, and the datasheet's
-plots:
+After a sign-off run (`make check`), the production trim on 1000 model dies
+at every corner, from that run's model bench and sa_offset samples, and the
+datasheet's plots:
 
-    make model
-    make production-trim TRIM_CORNER=tt
+    make production-trim
     make datasheet-plots
 
 The drawn array is built by `make layout` (build/layout/twinport_array.gds),
