@@ -110,20 +110,25 @@ crossings: logic layout
 # and the 40 sa_offset samples of a sign-off run (make check); the histograms and yields go to
 # build/production_trim
 SIGNOFF_RUNS := $(BUILD)/signoff/twinport/spec
-.PHONY: production-trim datasheet-plots
+.PHONY: production-trim datasheet-plots datasheet-trim
 production-trim:
 	mkdir -p $(BUILD)/production_trim
 	for corner in tt ss ff sf fs; do \
 		model=$(SIGNOFF_RUNS)/model/$$corner/model_parameters.json; \
 		case $$corner in tt|ff) model=$(SIGNOFF_RUNS)/model/$${corner}_vdd_1.08/model_parameters.json;; esac; \
 		$(PYTHON) scripts/production_trim.py $$model $(SIGNOFF_RUNS)/sa_offset --corner $$corner \
-			> $(BUILD)/production_trim/$$corner.log || exit 1; \
+			> $(BUILD)/production_trim/$$corner.log.tmp || exit 1; \
+		mv $(BUILD)/production_trim/$$corner.log.tmp $(BUILD)/production_trim/$$corner.log; \
 	done
 
-# datasheet plots from the runs of a sign-off run (make check) and the production trim
+# datasheet plots and trim table from the runs of a sign-off run (make check) and the production
+# trim, both committed with their generators
 datasheet-plots: production-trim
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/datasheet_plots.py --runs $(SIGNOFF_RUNS) --trim $(BUILD)/production_trim --out doc
+
+datasheet-trim: production-trim
+	$(PYTHON) scripts/datasheet_trim.py --trim $(BUILD)/production_trim --out doc/datasheet_trim.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Production trim at 1.08 V on model dies, from the model bench's parameters and the sa_offset bench's samples.
 
-    production_trim.py MODEL_PARAMETERS SA_OFFSET_RUNS [--corner C] [--dies 1000] [--seed 1]
+    production_trim.py MODEL_PARAMETERS SA_OFFSET_RUNS --corner C [--dies 1000] [--seed 1]
 
-MODEL_PARAMETERS is the model_parameters.json of a model bench run at 1.08 V,
-SA_OFFSET_RUNS the folder of an sa_offset run with one sub-folder a sample;
-with --corner, only the sub-folders of that corner's samples (C_sample_N).
+MODEL_PARAMETERS is the model_parameters.json of a model bench run at 1.08 V
+at corner C, SA_OFFSET_RUNS the sa_offset bench's folder of a sign-off run,
+whose samples C_sample_1 to C_sample_N must all be there, N as the limits ask.
 """
 
 import argparse
@@ -14,37 +14,31 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from twinport.model import ModelError, load, read_failure  # noqa: E402
-from twinport.production import (BITS, PORTS, ProductionError, draw_offsets, histogram, march,  # noqa: E402
-                                 offset_from_log, offset_sigma, search)
+from twinport.production import (BITS, PORTS, TRIM_SUPPLY, ProductionError, draw_offsets, histogram,  # noqa: E402
+                                 load_limits, march, offset_samples, offset_sigma, sample_count, search)
 from twinport.trim import CODES  # noqa: E402
-
-TRIM_VDD = 1.08
-
-
-def offsets_of(folder, corner=None):
-    logs = sorted(Path(folder).glob("*/run.log" if corner is None else f"{corner}_sample_*/run.log"))
-    if not logs:
-        raise ProductionError(f"no sa_offset sample logs in {folder}" + (f" at {corner}" if corner else ""))
-    return [offset_from_log(log.read_text()) for log in logs]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("parameters")
     parser.add_argument("offsets")
-    parser.add_argument("--corner")
+    parser.add_argument("--corner", required=True)
     parser.add_argument("--dies", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--limits", default=str(ROOT / "signoff" / "twinport.limits.toml"))
     args = parser.parse_args()
 
     try:
         path = load(args.parameters)
-        if abs(path.supply - TRIM_VDD) > 1e-3:
-            raise ProductionError(f"the parameters were fitted at {path.supply:g} V, not at {TRIM_VDD:g} V")
-        samples = offsets_of(args.offsets, args.corner)
+        if abs(path.supply - TRIM_SUPPLY) > 1e-3:
+            raise ProductionError(f"the parameters were fitted at {path.supply:g} V, not at {TRIM_SUPPLY:g} V")
+        count = sample_count(load_limits(args.limits), "sa_offset", args.corner)
+        samples, offset_supply = offset_samples(args.offsets, args.corner, count)
         sigma = offset_sigma(samples)
         splits = path.split_at_sense()
         offsets = draw_offsets(args.dies, sigma, args.seed)
@@ -55,10 +49,11 @@ def main():
         return 1
 
     amplifiers = PORTS * BITS
-    where = f" at {args.corner}" if args.corner else ""
-    print(f"production trim{where} at {TRIM_VDD:g} V on {args.dies} model dies, seed {args.seed}, "
+    print(f"production trim at {args.corner}, {TRIM_SUPPLY:g} V, on {args.dies} model dies, seed {args.seed}, "
           f"march C- on both ports, {amplifiers} amplifiers a die")
-    print(f"amplifier offset sigma {sigma * 1e3:.2f} mV from {len(samples)} sa_offset samples{where}")
+    print(f"model parameters {Path(args.parameters).resolve()}")
+    print(f"amplifier offset sigma {sigma * 1e3:.2f} mV from {len(samples)} sa_offset samples "
+          f"at {args.corner}, {offset_supply:g} V")
     print("code  SAE (ps)  split (mV)  P read fail  P die pass")
     failure = read_failure(splits, sigma)
     for code in range(CODES):

@@ -1,6 +1,9 @@
 """Production trim of model dies: a march at each code from the fastest, as a tester runs it."""
 
 import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -21,7 +24,10 @@ MARCH_C_MINUS = [
     (True, [("r", 0)]),
 ]
 
+TRIM_SUPPLY = 1.08
+
 OFFSET_LINE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
+SUPPLY_PARAM = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 class ProductionError(ValueError):
@@ -40,6 +46,32 @@ def offset_from_log(text):
     if not np.isfinite(value):
         raise ProductionError(f"offset_mv = {found[0]} is not finite")
     return value * 1e-3
+
+
+def deck_supply(text):
+    """The supply that a deck's .param vdd sets, in V.
+
+    The sign-off repeats the bench's .param vdd at the end of the deck, so
+    every one must give the same value.
+    """
+    found = set(SUPPLY_PARAM.findall(text))
+    if len(found) != 1:
+        raise ProductionError(f"a deck must set one .param vdd, found {sorted(found)}")
+    value = found.pop()
+    try:
+        supply = float(value)
+    except ValueError:
+        raise ProductionError(f".param vdd={value} is not a number") from None
+    if not np.isfinite(supply) or supply <= 0:
+        raise ProductionError(f".param vdd={value} is not a supply")
+    return supply
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ProductionError(f"cannot read {path}: {error.strerror}") from None
 
 
 def offset_sigma(offsets_v, least=20):
@@ -146,3 +178,143 @@ def histogram(first, kept):
     if sum(counts.values()) + last + never != len(kept):
         raise ProductionError("dies kept and failed do not add up")
     return counts, last, never
+
+
+# run folders
+
+def load_limits(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ProductionError(f"cannot read the limits from {path}: {error}") from None
+
+
+def corners(limits):
+    """{name: supply} of every corner of the limits, in their order."""
+    found = {}
+    for corner in limits.get("corner", []):
+        try:
+            found[corner["name"]] = float(corner["vdd"])
+        except (KeyError, TypeError, ValueError):
+            raise ProductionError(f"corner {corner.get('name', '?')} has no supply") from None
+    if not found:
+        raise ProductionError("the limits name no corner")
+    return found
+
+
+def sample_count(limits, bench, corner):
+    """Mismatch samples that the statistic rows of a bench ask for at a corner."""
+    counts = {spec["samples"] for spec in limits.get("spec", [])
+              if str(spec.get("figure", "")).startswith(f"{bench}.") and corner in spec.get("corners", [])
+              and "samples" in spec}
+    if len(counts) != 1:
+        raise ProductionError(f"the limits ask for {sorted(counts) or 'no'} {bench} samples at {corner}, not one count")
+    return int(counts.pop())
+
+
+def sample_folders(folder, corner, count):
+    """The run folders CORNER_sample_1 to CORNER_sample_COUNT of a bench, every one present and no other."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ProductionError(f"no run folder {folder}")
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    found = {}
+    for entry in folder.iterdir():
+        match = pattern.fullmatch(entry.name)
+        if match and entry.is_dir():
+            found[int(match[1])] = entry
+    expected = set(range(1, count + 1))
+    if set(found) != expected:
+        missing = sorted(expected - set(found))
+        extra = sorted(set(found) - expected)
+        raise ProductionError(f"{folder} at {corner}: samples {missing} missing, {extra} beyond {count}")
+    return [found[number] for number in range(1, count + 1)]
+
+
+def offset_samples(folder, corner, count):
+    """Offsets of a corner's sa_offset samples in V, and the one supply that they ran at."""
+    offsets = []
+    supplies = set()
+    for sample in sample_folders(folder, corner, count):
+        try:
+            offsets.append(offset_from_log(read_text(sample / "run.log")))
+            supplies.add(deck_supply(read_text(sample / "run.sp")))
+        except ProductionError as error:
+            raise ProductionError(f"{sample.name}: {error}") from None
+    if len(supplies) != 1:
+        raise ProductionError(f"the sa_offset samples at {corner} ran at {sorted(supplies)} V")
+    return offsets, supplies.pop()
+
+
+def model_folder(runs, corner, supply):
+    """The model bench's run at TRIM_SUPPLY at a corner whose own supply is given."""
+    name = corner if abs(supply - TRIM_SUPPLY) < 1e-6 else f"{corner}_vdd_{TRIM_SUPPLY:g}"
+    folder = Path(runs) / "model" / name
+    if not folder.is_dir():
+        raise ProductionError(f"no model run {folder}")
+    return folder
+
+
+# production trim logs
+
+@dataclass
+class TrimSummary:
+    corner: str
+    supply: float
+    dies: int
+    sigma_v: float
+    samples: int
+    offset_supply: float
+    counts: dict
+    last: int
+    never: int
+    good: int
+
+    @property
+    def yield_pct(self):
+        return 100 * self.good / self.dies
+
+
+def trim_summary(text):
+    """The corner, offsets, kept codes and yield that production_trim.py printed."""
+
+    def one(pattern, label):
+        found = re.findall(pattern, text, re.MULTILINE)
+        if len(found) != 1:
+            raise ProductionError(f"a production trim log must give its {label} once, found {len(found)}")
+        return found[0]
+
+    corner, supply, dies = one(r"^production trim at (\w+), ([\d.]+) V, on (\d+) model dies", "corner")
+    sigma, samples, offset_corner, offset_supply = one(
+        r"^amplifier offset sigma ([\d.]+) mV from (\d+) sa_offset samples at (\w+), ([\d.]+) V$", "offset sigma")
+    if offset_corner != corner:
+        raise ProductionError(f"the trim at {corner} took its offsets at {offset_corner}")
+    table = one(r"^kept code  dies\n((?:\s*\d+  \d+\n)*)", "kept codes")
+    counts = {int(code): int(number) for code, number in re.findall(r"^\s*(\d+)  (\d+)$", table, re.MULTILINE)}
+    if sorted(counts) != list(range(1, CODES)):
+        raise ProductionError(f"the trim log keeps codes {sorted(counts)}, not 1 to {CODES - 1}")
+    last = int(one(rf"^failed, first pass at code {CODES - 1}: (\d+)$", "last code failures"))
+    never = int(one(r"^failed, no passing code: (\d+)$", "failures"))
+    good, total = one(r"^yield = [\d.]+ % \((\d+) of (\d+)\)$", "yield")
+    summary = TrimSummary(corner, float(supply), int(dies), float(sigma) * 1e-3, int(samples), float(offset_supply),
+                          counts, last, never, int(good))
+    if int(total) != summary.dies or sum(counts.values()) != summary.good \
+            or summary.good + last + never != summary.dies:
+        raise ProductionError(f"the dies of the trim log at {corner} do not add up")
+    return summary
+
+
+def trim_summaries(folder, names):
+    """{corner: TrimSummary} from FOLDER/CORNER.log for every corner named."""
+    summaries = {}
+    for corner in names:
+        path = Path(folder) / f"{corner}.log"
+        try:
+            summary = trim_summary(read_text(path))
+        except ProductionError as error:
+            raise ProductionError(f"{path}: {error}") from None
+        if summary.corner != corner:
+            raise ProductionError(f"{path} holds the trim at {summary.corner}")
+        summaries[corner] = summary
+    return summaries
