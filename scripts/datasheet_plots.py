@@ -135,6 +135,7 @@ def failure_plot(runs, supplies, limits, out):
     axes.set_xlabel("trim code")
     axes.set_ylabel("read failure probability")
     axes.set_ylim(1e-30, 1)
+    axes.text(0.02, 0.02, "below 1e-30 drawn at 1e-30", transform=axes.transAxes, fontsize=6)
     axes.legend(fontsize=6, title=f"model at {TRIM_SUPPLY:g} V, offset sigma\nof the sa_offset samples (schematic)",
                 title_fontsize=6)
     axes.grid(alpha=0.3, which="both")
@@ -153,8 +154,8 @@ def histogram_plot(trim, supplies, out):
     axes.set_xlabel("kept trim code")
     axes.set_ylabel("dies")
     dies = {summary.dies for summary in summaries.values()}
-    axes.legend(fontsize=6, title=f"{'/'.join(map(str, sorted(dies)))} model dies a corner, "
-                                  f"{TRIM_SUPPLY:g} V", title_fontsize=6)
+    axes.legend(fontsize=6, title=f"production trim, {'/'.join(map(str, sorted(dies)))} model dies\n"
+                                  f"a corner, {TRIM_SUPPLY:g} V", title_fontsize=6)
     axes.grid(alpha=0.3, axis="y")
     save(figure, out, "datasheet_histogram.png")
 
