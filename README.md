@@ -152,7 +152,7 @@ at every corner, from that run's model bench and sa_offset samples, and the
 datasheet's plots:
 
     make production-trim
-    make datasheet-plots
+    make datasheet-plots datasheet-trim
 
 The drawn array is built by `make layout` (build/layout/twinport_array.gds),
 and `make pictures` renders the two layout plots in `doc/` from it. The
