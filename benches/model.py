@@ -149,7 +149,7 @@ def node_deck(supply, wordline, side):
     stop = wordline.time_s[-1] - wordline.time_s[0] + NODE_LEAD_S
     lines = header_lines("model node: current of the read line while the wordline rises, one cell", [
         f"the cell holds 0 on {low}; {read_line} is read and {other_line} is the other line of the pair",
-        "both wordlines follow row 15's wordline from the timing run; benches/model.py takes Inode(t)"])
+        "both wordlines follow row 15's wordline from the slice; benches/model.py takes Inode(t)"])
     lines += ["vdd vdd 0 {vdd}", f"vwl wl 0 pwl(0 {wordline.volts[0]:.5f} {points})",
               f"vread vdd {read_line} dc 0", f"vother vdd {other_line} dc 0",
               "xcell wl wl bl_a blb_a vdd vdd vdd 0 0 twinport_bitcell",
@@ -192,7 +192,7 @@ def bitline_deck(current_a):
     lines = header_lines("model bitline: load of the read bitline with the column mux and amplifier", [
         "the drawn array with every wordline low, bit 3 behind its precharge, mux (word 3) and amplifier",
         "precharge lets go, then the cell's read current is sunk from bl3 and then blb3;",
-        "benches/model.py takes CBL and the mux lag"])
+        "benches/model.py takes CBL, CDL and the mux lag against the drop"])
     lines += ["vdd vdd 0 {vdd}", f"vpre pre_n 0 pwl(0 0 {PRECHARGE_OFF_NS}n 0 {PRECHARGE_OFF_NS + 0.05}n {{vdd}})", "vsel_on rsel_on 0 dc 0", "vsel_off rsel_off 0 dc {vdd}",
               "vwsel wsel 0 dc 0", "vsae sae 0 dc 0", "rwd vdd wd 200", "rwdb vdd wdb 200"]
     array = ["xarray"]

@@ -301,17 +301,11 @@ schematic and the other blocks as schematics with estimated wire loads.
 
 The rows that are missed stay on the list of open items (``signoff/pending``)
 with their figures and causes, and the design notes give the attempts made
-on each:
-
-- split_balance at tt (0.711 against 0.95). The four read paths of the array
-  match within 0.7%, but port A's judged read follows a read of the other
-  value, while the other port's wordline timing on the same row follows that
-  port's own history.
-- split_over_offset_sigma (0.14 at ss against 6). A die with no amplifier
-  offset reads right at code 0 at every corner, because the amplifier
-  resolves the split that forms while it decides, so the trim keeps code 1,
-  where the split at SAE is 0.75 mV at ss. The goal is met at ff (6.6).
-- model_agreement, above.
+on each. One is left: the goal split_over_offset_sigma is missed at sf and fs
+(5.92 and 5.28 against 6, trim and sa_offset benches in the CI run of commit
+b031b57). A die with no amplifier offset reads right at code 0 at every
+corner, so the trim keeps code 1, and the trim steps at sf and fs are about
+30 ps where ss needs nearly the 40 ps of sense_step_most.
 
 The split at the amplifier gates of the model bench's reads of row 15 with
 port B's row 15 open, on the extracted array slice and from the model, at tt
