@@ -110,7 +110,7 @@ crossings: logic layout
 # and the 40 sa_offset samples of a sign-off run (make check); the histograms and yields go to
 # build/production_trim
 SIGNOFF_RUNS := $(BUILD)/signoff/twinport/spec
-.PHONY: production-trim datasheet-plots datasheet-trim
+.PHONY: production-trim datasheet-plots datasheet-trim datasheet-model
 production-trim:
 	mkdir -p $(BUILD)/production_trim
 	for corner in tt ss ff sf fs; do \
@@ -129,6 +129,9 @@ datasheet-plots: production-trim
 
 datasheet-trim: production-trim
 	$(PYTHON) scripts/datasheet_trim.py --trim $(BUILD)/production_trim --out doc/datasheet_trim.rst
+
+datasheet-model:
+	$(PYTHON) scripts/datasheet_model.py --runs $(SIGNOFF_RUNS) --out doc/datasheet_model.rst
 
 clean:
 	rm -rf $(BUILD)

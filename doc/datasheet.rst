@@ -210,78 +210,37 @@ to it as well.
 Model
 -----
 
-The read model (``twinport/model.py``) integrates the bitline from VDD as
-dV_BL/dt = -(Iread(V_BL, V_WL(t)) + Inode(t)) / C_BL, where Inode is the
-charge that lifts the cell's 0 node as the wordline rises, and lets the amplifier gate follow
-the bitline through the mux time constant. The split at SAE is taken at
-t_SAE(code), and one read fails with probability P = Phi(-dV(t_SAE) /
-sigma_os), with sigma_os the amplifier's offset sigma. Every parameter comes
-from a block run at the same corner and supply: Iread from a DC sweep of one
-cell with both wordlines high, C_BL and the mux time constant from the
-extracted column behind its precharge, mux and amplifier, t_SAE and the
-wordline waveform from port A's logic, timer, row decoder, delay line and
-bias, and sigma_os from 40 samples of the sa_offset bench. The model bench
-(``make model``) compares the model with its own whole-macro read at the
-kept code and the code below. It runs outside CI, since it costs about 10
-CPU minutes a corner.
+The read model (``twinport/model.py``) follows the discharging bitline and
+the amplifier gate behind the column mux as two nodes joined by the mux::
 
-The model trails the transistors at the codes that the trim keeps today,
-where the split is small. At tt it gave 60.3% at 1.08 V, 45.3% at 1.2 V and
-28.8% at 1.32 V (``make datasheet-plots``, 2026-12-23, before the Inode term),
-and 100.1% at ss and 1.08 V in an earlier run. With the Inode term it gave
-46.1% at tt and 1.2 V (``signoff sim`` of the model bench, 2026-12-23), so
-model_agreement (15% or less) is open after three recorded attempts. At
-every corner, with the Inode term:
+    C_BL dV_BL/dt = -(Iread(V_BL, V_WL(t)) + Inode(t)) - C_DL dV_DL/dt
 
-.. list-table:: Model against its whole-macro read at codes 0 and 1, and SAE after the dummy row gate for
-   each code (``signoff sim`` of the model bench at each corner's supply, 2026-12-23)
-   :header-rows: 1
+    dV_DL/dt = (V_BL - V_DL) / tau_mux(VDD - V_BL)
 
-   * - Corner
-     - Model split (mV)
-     - Transistor split (mV)
-     - split_error_pct
-     - Row 15 wordline at half supply (ps)
-     - SAE at codes 0 to 7 (ps)
-   * - tt
-     - 5.10 and 22.47
-     - 9.46 and 34.38
-     - 46.1
-     - 76.1
-     - 105.9, 135.3, 164.2, 192.6, 222.2, 249.3, 275.6, 302.2
-   * - ss
-     - 0.00 and 0.16
-     - -0.05 and 0.83
-     - 100.1
-     - 116.3
-     - 101.3, 138.9, 177, 215.9, 254.7, 292.9, 328.8, 365.7
-   * - ff
-     - 28.32 and 65.25
-     - 35.88 and 70.75
-     - 21.1
-     - 54.7
-     - 94.3, 118, 141.1, 162.3, 186.2, 207, 228.1, 248.3
-   * - sf
-     - 0.06 and 2.61
-     - 0.23 and 6.17
-     - 71.6
-     - 85.9
-     - 94.6, 124.1, 154.4, 184, 215.2, 243.8, 272.6, 300.8
-   * - fs
-     - 0.20 and 3.09
-     - 0.73 and 7.24
-     - 71.9
-     - 105.6
-     - 99.3, 131.9, 162.3, 192.1, 222.7, 251.5, 279.1, 306.5
+Iread is the read current of one cell with both wordlines at V_WL, Inode the
+charge that lifts the cell's 0 node as the wordline rises, C_BL the bitline
+on its own side of the mux and C_DL the dataline with the amplifier input.
+The split at SAE is taken at t_SAE(code), and one read fails with probability
+P = Phi(-dV(t_SAE) / sigma_os), with sigma_os the amplifier's offset sigma.
+Every parameter comes from a block run at the same corner and supply: Iread
+from a DC sweep of one cell with both wordlines high, C_BL, C_DL and the mux
+lag from a current sink on the extracted column behind its precharge, mux and
+amplifier, Inode from one cell under the wordline, t_SAE and the wordline
+from the read path slice, and sigma_os from 40 samples of the sa_offset
+bench.
 
-At ss code 0 fires SAE before row 15's wordline reaches half supply, and code
-1 some 25 ps after it, so the kept code senses the first millivolt of the
-discharge, where a few tenths of a millivolt are the whole error. The
-macro's two reads at one code fire SAE up to 6 ps apart, as the design notes
-tell under Split balance and the history of a read, and the model's single
-SAE a code comes at or before the earlier of them. The model therefore
-gives a lower split than a real die, and the production trim keeps later
-codes on model dies than the trim bench does on transistors.
+The model bench runs in the sign-off at every corner. It compares the model
+with port A's reads of row 15 in the read path slice (bit 3 of the extracted
+array in full, port B's row 15 open with its bitlines precharged) at codes 1
+to 7, and model_agreement is the worst relative error over those codes.
+
+.. include:: datasheet_model.rst
+
+The lumped model of earlier versions, with the whole load on the bitline and
+one mux lag, ran about 20 ps behind the slice at tt. About half of the load
+sits behind the mux, in the amplifier's input pair, so early in a read the
+bitline falls at the rate of its own side alone (design notes, Model against
+the read path slice).
 
 The read failure probability of the model at 1.08 V, with each corner's
 sa_offset sigma:
