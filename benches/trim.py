@@ -8,9 +8,17 @@ is that one plus one step. A second transient at the corner's VDD reads both
 values on both ports at the kept code and prints code, read_access_ns,
 split_mv, split_balance, history_balance and pattern_errors. A failed trim
 prints none of them and exits with 1. One ngspice run at a time. Every
-corner, one sample each. CPU with code 0 passing is 5 minutes for the search
-and 10.5 for the read at tt, and each further code adds about 4.5 minutes to
-the search at ss.
+corner, one sample each. With code 0 passing, the search took 6.4 CPU minutes
+and the read 11.8 at ss, and 6.9 and 14.4 at tt (signoff sim -j 1 trim
+--corner ss and --corner tt, 2026-12-24, beside other runs on the machine).
+Each further code adds about 4.5 minutes to the search at ss.
+
+Nearly all of the read's time goes into its eleven cycles, 1,500 to 2,000
+Newton iterations each at ss, against 1,330 for the power-up and 12 s for
+the deck load. Starting the read from the search's end state saves only
+those two and lowered history_balance at ss by 0.015, and trtol 10 or 14 in
+place of 7 moved splits by up to 1.3 mV (hand runs at ss, 2026-12-24), so
+the read keeps its own power-up, pattern and tolerances.
 """
 
 import os
@@ -197,7 +205,7 @@ def search(folder):
     text = deck("trim search: sense delay codes from 0 up at 1.08 V",
                 ["wrong Q bits per code, TRIM stepped up between groups on row 15 word 3, both ports",
                  "run by benches/trim.py in ngspice -p, paused after each code and stopped at the first pass",
-                 "every corner, one sample; 5 CPU minutes to code 0 and about 4.5 more a code at ss"],
+                 "every corner, one sample; 6.4 CPU minutes to code 0 and about 4.5 more a code at ss"],
                 pattern, f"{TRIM_VDD}", [])
     (folder / "search.sp").write_text(text)
     errors = {}

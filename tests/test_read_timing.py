@@ -281,3 +281,17 @@ def test_history_spread_of_a_wrong_way_split_is_none():
     pattern, groups = bench.read_pattern(1)
     waves = read_waves(pattern.reads, {"a": 1.5, "b": 1.5}, split_v=-0.02, stop_ns=pattern.stop_ns)
     assert bench.history_spread(waves, groups, SUPPLY) is None
+
+
+def test_trim_read_beside_write_history():
+    bench = trim_bench()
+    pattern, groups = bench.read_pattern(1)
+    for access in groups["beside_write"]:
+        index = next(index for index, cycle in enumerate(pattern.cycles) if cycle[0] == access.edge_ns)
+        _, before_a, before_b = pattern.cycles[index - 1]
+        reader, writer = (before_a, before_b) if access.port == "a" else (before_b, before_a)
+        assert reader.kind == "read" and (reader.row, reader.word) == (bench.OTHER_ROW, bench.WORST_WORD)
+        earlier = [read for read in pattern.reads if read.port == access.port and read.edge_ns < access.edge_ns]
+        assert earlier[-1].value == access.value ^ 0xF
+        # with a read in place of this write, split_mv at ss fell from 22.85 to 21.59 mV (signoff sim, 2026-12-24)
+        assert writer.kind == "write" and writer.row == bench.OTHER_ROW
