@@ -26,8 +26,11 @@ LEAKAGE_IREF_PIN_FF = 1000
 IREF_RAMP = f"pwl(0 0 {IREF_RAMP_NS[0]:g}n 0 {IREF_RAMP_NS[1]:g}n 10u)"
 
 
-def macro_deck(title, notes, pattern, name, iref="dc 10u", bias=None, measures=(), reltol="1e-3"):
-    """A whole-macro transient from a preloaded power-up, writing what the read-back needs."""
+def macro_deck(title, notes, pattern, name, iref="dc 10u", bias=None, measures=(), reltol="1e-3", steps=()):
+    """A whole-macro transient from a preloaded power-up, writing what the read-back needs.
+
+    steps are (time_ns, reltol) pairs at which the transient stops and resumes at the new tolerance.
+    """
     saved = " ".join(f"v({node})" for node in pin_names() + bench_nodes(name))
     lines = [title, NOTE] + [f"* {note}" for note in notes] + [""]
     lines += stimulus(pattern, iref=iref)
@@ -39,22 +42,64 @@ def macro_deck(title, notes, pattern, name, iref="dc 10u", bias=None, measures=(
               "set wr_singlescale", "set wr_vecnames"]
     extra = " v(iref) i(vdd)" if measures else ""
     lines.append(f"save {saved}{extra}")
-    lines.append("run")
+    for index, (time_ns, tolerance) in enumerate(steps):
+        lines += [f"stop when time gt {time_ns:g}n", "resume" if index else "run", "delete all",
+                  f"option reltol={tolerance}"]
+    lines.append("resume" if steps else "run")
     lines.append(f"wrdata {name}.data {saved}")
     lines += list(measures)
     lines += [".endc", ".include $ROOT/spice/twinport.spice", ".end"]
     return "\n".join(lines) + "\n"
 
 
+# at reltol=1e-3 the function run read every bit right at ss, but took the wordline's tail in
+# 80 ps steps and moved wl_pre_gap_ps by up to 40 ps (ss runs of 2026-12-24), so 1e-4 is held
+# through the power-up, the standby with its wake, and the spans after each edge in which the
+# accessed wordline shuts and its precharge gate falls at every corner (ff to ss: reads 1.5 to
+# 3.2 ns, writes 5.7 to 6.8 ns)
+TIGHT_RELTOL, LOOSE_RELTOL = "1e-4", "1e-3"
+TIGHT_AFTER_EDGE_NS = {"read": (1.0, 3.5), "write": (5.3, 7.3)}
+
+
+def tight_windows(pattern):
+    """Merged (begin_ns, end_ns) spans that the function run holds at the tight tolerance."""
+    edges = [edge for edge, _, _ in pattern.cycles]
+    spans = [(0.0, edges[0])]
+    for edge, access_a, access_b in pattern.cycles:
+        kinds = {access.kind for access in (access_a, access_b) if access is not None}
+        spans += [(edge + begin, edge + end) for kind, (begin, end) in TIGHT_AFTER_EDGE_NS.items() if kind in kinds]
+    for begin, end in pattern.sleep_windows:
+        spans.append((begin, min([edge for edge in edges if edge > end], default=pattern.stop_ns)))
+    merged = []
+    for begin, end in sorted(spans):
+        if merged and begin <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((begin, end))
+    return merged
+
+
+def tolerance_steps(pattern):
+    """(time_ns, reltol) changes of a run that starts at the tight tolerance."""
+    steps = []
+    for begin, end in tight_windows(pattern):
+        if begin > 0:
+            steps.append((begin, TIGHT_RELTOL))
+        if end < pattern.stop_ns:
+            steps.append((end, LOOSE_RELTOL))
+    return steps
+
+
 def function_deck():
+    pattern = function_pattern()
     return macro_deck(
         "function: whole macro at trim code 7, both ports",
         ["words written and read on both ports, with a sleep and wake; errors are the",
          "read bits off their rail 1 ns before the next edge (benches/readback_post.py);",
          "a collision is not judged; prints errors and bits_checked, and wl_pre_gap_ps, the least",
          "time from the accessed wordline shut to its port's precharge on; every corner;",
-         "15 CPU minutes at ff"],
-        function_pattern(), "function", reltol="1e-4")
+         "the transient stops to change its tolerance; 14 CPU minutes at ss"],
+        pattern, "function", reltol=TIGHT_RELTOL, steps=tolerance_steps(pattern))
 
 
 def power_deck():
