@@ -1598,6 +1598,30 @@ end that work within 43 minutes. The function run cannot leave
 ``1e-4``, for the reasons in section Reference pin at low current. Every
 budget is at least twice the longest run of its bench in that CI run.
 
+Two benches were then profiled for their time, each with ``signoff sim`` at
+one corner at a time on 2026-12-24, on a machine shared with other runs:
+
+- The function bench spends about 72% of its time in the ten cycles before
+  the standby, and about 28% of its time points are rejected; the 0.2 ns
+  maximum step binds only in the power-up and the standby. At ``reltol=1e-3``
+  throughout, it read every bit right but put wordline_precharge_gap 40 ps
+  off at ss, because the wordline's tail was taken in 50 to 150 ps steps. The
+  deck now holds ``1e-4`` through the power-up, from SLEEP to the first edge
+  after the wake, and after each edge for the spans in which the accessed
+  wordline shuts and the precharge gate falls (1.0 to 3.5 ns for a read, 5.3
+  to 7.3 ns for a write), and ``1e-3`` elsewhere. It does 21% fewer Newton
+  iterations at ss, and at ff and sf it took 13.5 and 15.2 CPU minutes
+  against 18.3 and 18.6 for the old deck beside it. Every corner kept 0 wrong
+  bits of 60, and the least gap moved by 0.2 ps or less (per access by 1.7 ps
+  or less).
+- The trim bench's read is at its shortest: five judged cycles, each after an
+  access of row 0, and one cycle that swaps the two words. Reading row 0 in
+  place of the writes before the two reads beside the other port's write
+  lowered split_mv by 1.26 mV at ss, and continuing the read from the
+  search's end state lowered history_balance by 0.015, so neither was kept.
+  ``trtol`` of 10 or 14 on the read saved 12 to 20% but moved single splits
+  by up to 1.3 mV, the accuracy for which the bench keeps ``1e-4``.
+
 ``make demo`` on a fresh clone of commit 1775673 with an empty HOME printed
 every word written and read on both ports, with the collision marked as not
 judged.

@@ -19,9 +19,10 @@ CONFIGS = [ROOT / "signoff" / "twinport.limits.toml", ROOT / "signoff" / "twinpo
 SOURCES = {
     "trim": "extracted array", "function": "extracted array", "leakage": "extracted array",
     "power": "extracted array", "iref_ramp": "extracted array",
-    "sense_codes": "read path slice, extracted loads", "coupling": "slice, one bit's columns extracted", "wordline_order": "schematic",
+    "coupling": "slice, one bit's columns extracted", "wordline_order": "schematic",
     "sa_offset": "schematic", "snm": "schematic", "write_margin": "schematic",
-    "logic": "RTL", "flow": "routed logic", "model": "model", "cell_read": "schematic",
+    "logic": "RTL", "flow": "routed logic", "cell_read": "schematic",
+    "model": "read path slice, one bit's columns extracted, and the model against it",
 }
 RESULT = re.compile(r"^(?P<value>-?[\d.]+(?:e-?\d+)?) ?(?P<unit>[^(]*?) \((?P<kind>at most|at least) "
                     r"(?P<limit>-?[\d.]+)\)(?: at (?P<where>[^;\[]+))?")
