@@ -1390,12 +1390,79 @@ selected bitline pair to 1.34 V, although precharge is on. The StrongARM's
 reset lifts its input pair's drains and tail by about a volt, and the 12 um
 input pair couples that into the datalines and, through the selected mux, into
 the bitlines. The 0.4 um precharge pmos brings the pair back within about 0.6
-ns, and the next read starts with both lines about 70 mV above the supply.
-Both lines move together, so the split is not changed, and every read row is
-met. The lines do stand up to 0.33 V above the supply for a few hundred ps
-each access; at 1.32 V it has not been measured on its own. This is not
-mended. A mend must keep the amplifier's input load and its reset timing, for
-example a clamp of the datalines while SAE resets.
+ns, and the next read starts with both lines 70 to 100 mV above the supply.
+Both lines move together, so every read row is met, but they stand up to
+0.34 V above the supply for a few hundred ps each access. This is not mended.
+
+Two mends inside the amplifier were tried on branch h-kick, each with
+``signoff sim`` of the model bench at 1.08 V and of the sa_offset bench (40
+samples), 2026-12-24. The kick is the worst peak above the supply over the
+slice's 16 resets, on the dataline and the selected bitline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and amplifier
+     - Split at code 1 (mV)
+     - Split at code 7 (mV)
+     - Kick, dataline and bitline (mV)
+     - Offset sigma (mV)
+   * - tt, as drawn
+     - 26.2
+     - 178.7
+     - 335 and 256
+     -
+   * - tt, dataline clamp
+     - 24.2
+     - 167.7
+     - 64 and 47
+     -
+   * - tt, early reset
+     - 26.3
+     - 175.5
+     - 16 and 16
+     -
+   * - ss, as drawn
+     - 26.5
+     - 174.8
+     - 315 and 242
+     - 3.65
+   * - ss, dataline clamp
+     - 23.6
+     - 161.8
+     - 58 and 43
+     - 3.70
+   * - fs, as drawn
+     - 25.1
+     - 185.9
+     - 338 and 258
+     - 4.74
+   * - fs, dataline clamp
+     - 22.4
+     - 172.5
+     - 65 and 47
+     - 4.94
+   * - fs, early reset
+     - 25.1
+     - 181.1
+     - 14 and 14
+     -
+
+The dataline clamp is a 3 um pmos on each dataline, on from late in SAE's
+high phase until shortly after it falls. Its drain adds about 2 fF to each
+dataline and lengthens the mux lag from 37.7 to 42.9 ps at tt, so the split
+at SAE falls by 8 to 11%, which split_over_offset_sigma cannot give. The early
+reset resets the amplifier's internal nodes about 0.65 ns after SAE rises,
+while the lines are still low from the read and before precharge, through
+0.5 um pmos and a 12 um nmos in series with the tail. It keeps the split and
+the lines within 16 mV of the supply, but the sa_offset bench judges the
+outputs 1.5 ns after SAE rises, when the early reset has already set them
+high, so it cannot measure that amplifier, and a decision slower than about
+0.7 ns at ss (a split within about 1 mV of the offset) is cut short. The same
+effect from the timer, with SAE falling about 0.45 ns after it rises, gave
++7 mV on the dataline on the amplifier as drawn, but SAE now also gates the
+next wordline. The mend stays open for a change of the timer and the
+sa_offset bench together.
 
 Trim on mismatch dies
 ---------------------
