@@ -1378,8 +1378,11 @@ bitline's drop (twinport/model.py). On the same run the bitline split agrees
 within 1% at every code and the split at the amplifier gates within 7.4%
 (24.3 against 26.2 mV at code 1, 172.8 against 178.7 mV at code 7), 6.3 ps
 behind with a slope ratio of 0.974. The remaining gap is in the mux, whose lag
-is taken on a constant-current ramp. The figures at every corner are in the
-README, from the CI run.
+is taken on a constant-current ramp. In the CI run of commit 3b722b3 the
+model agrees within 7.4% at tt, 9.2% at ss, 7.8% at ff, 5.4% at sf and 10.9%
+at fs, at each corner's supply, with slope ratios of 0.97 to 1.11 and time
+shifts of -10.2 to 9.1 ps over codes 5 to 7; the datasheet's model table
+gives every figure.
 
 Bitlines above the supply after the amplifier's reset
 -----------------------------------------------------
@@ -1664,6 +1667,16 @@ end that work within 43 minutes. The function run cannot leave
 ``reltol=1e-4`` and the 0.2 ns step, and the trim runs cannot leave
 ``1e-4``, for the reasons in section Reference pin at low current. Every
 budget is at least twice the longest run of its bench in that CI run.
+
+The CI run of commit 3b722b3 on a clean clone with an empty HOME passed in
+59.5 minutes on 8 cores, with up to two runs of another branch beside it for
+most of its length. It is the first with the model bench, whose seven runs
+(each corner, and tt and ff at 1.08 V) took 7.3 to 9.0 minutes each in place
+of the five sense_codes runs. The bench stage took 55.1 minutes, and its runs
+add up to about 410 minutes: 21.6 to 27.7 a trim run, 15.9 to 19.7 a function
+run, 11.1 to 12.1 a coupling run, 31 minutes of mismatch samples, and the
+rest. The coupling runs started last, after 40 minutes, and set the end.
+Every budget is at least twice the longest run of its bench in that CI run.
 
 Two benches were then profiled for their time, each with ``signoff sim`` at
 one corner at a time on 2026-12-24, on a machine shared with other runs:
