@@ -271,7 +271,10 @@ of the pending list, named in the last column.
      - costs CI time
      - The coupling sweep is a bench of its own on a slice of the macro with
        one bit's columns drawn, one ngspice run at a time, and each bench's
-       budget is at least twice its time in a whole CI run.
+       budget is at least twice its time in a whole CI run. The sense_codes
+       slice is folded into the model bench, and the function bench holds
+       its tight tolerance only where the wordline shuts. The CI still takes
+       59.5 minutes against 35 (README).
      - coupling bench (coupling_errors); CI wall time in the README
    * - H7
      - The whole-macro transient stopped at the reference pin on mismatch
