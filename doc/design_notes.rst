@@ -1677,6 +1677,8 @@ add up to about 410 minutes: 21.6 to 27.7 a trim run, 15.9 to 19.7 a function
 run, 11.1 to 12.1 a coupling run, 31 minutes of mismatch samples, and the
 rest. The coupling runs started last, after 40 minutes, and set the end.
 Every budget is at least twice the longest run of its bench in that CI run.
+The CI run of commit 0348eda, with the same benches and nothing beside it,
+passed in 54.7 minutes, 50.1 of them benches.
 
 Two benches were then profiled for their time, each with ``signoff sim`` at
 one corner at a time on 2026-12-24, on a machine shared with other runs:

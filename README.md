@@ -46,6 +46,8 @@ about 2.3 for the array and the rest for the build and the unit tests. Two
 runs of another branch shared the machine for most of it. The bench runs add
 up to about 410 minutes of wall time, so the CI cannot end within 35 minutes
 on 8 cores as it stands; see the design notes, section Time of the CI run.
+A second clean-clone run, of commit 0348eda (the same benches, docs changed),
+passed on a quiet machine in 54.7 minutes.
 The datasheet (`doc/datasheet.rst`) gives the macro's use and its full table
 of rows.
 
