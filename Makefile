@@ -114,9 +114,7 @@ SIGNOFF_RUNS := $(BUILD)/signoff/twinport/spec
 production-trim:
 	mkdir -p $(BUILD)/production_trim
 	for corner in tt ss ff sf fs; do \
-		model=$(SIGNOFF_RUNS)/model/$$corner/model_parameters.json; \
-		case $$corner in tt|ff) model=$(SIGNOFF_RUNS)/model/$${corner}_vdd_1.08/model_parameters.json;; esac; \
-		$(PYTHON) scripts/production_trim.py $$model $(SIGNOFF_RUNS)/sa_offset --corner $$corner \
+		$(PYTHON) scripts/production_trim.py $(SIGNOFF_RUNS) --corner $$corner \
 			> $(BUILD)/production_trim/$$corner.log.tmp || exit 1; \
 		mv $(BUILD)/production_trim/$$corner.log.tmp $(BUILD)/production_trim/$$corner.log; \
 	done

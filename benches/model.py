@@ -275,7 +275,7 @@ def other_port():
     A timer of its own drives port B's wordline enable, since a second row
     decoder on port A's wlen slowed the dummy row gate by about 60 ps. The
     delay line is there for its load on wl_on, without which port B's
-    wordline opened 120 ps ahead of port A's.
+    wordline opened about 125 ps ahead of port A's.
     """
     rows = " ".join(f"wl_b{row}" for row in range(ROWS))
     columns = " ".join(f"col_a{word}" for word in range(4))
@@ -293,11 +293,7 @@ def other_port():
     drawn = len(slices.slice_columns(SLICE_BIT))
     lines += [f"xpre_load_drawn_b vdd pre_n_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u m={2 * drawn}",
               f"xeq_load_drawn_b vdd pre_n_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u m={drawn}"]
-    for word in range(4):
-        lines += [f"xrsel_load_b{word} vdd rsel_n_b{word} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={2 * BITS}",
-                  f"xwsel_load_b{word} vdd wsel_b{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m={2 * BITS}"]
-    lines += [f"xwren_load_p_b vdd wren_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u m={2 * BITS}",
-              f"xwren_load_n_b 0 wren_b 0 0 sg13_lv_nmos w=2u l=0.13u m={2 * BITS}"]
+    lines += slices.select_loads("b", BITS) + slices.write_enable_loads("b", BITS)
     return lines + slices.wires("b") + [""]
 
 

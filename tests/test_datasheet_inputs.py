@@ -209,9 +209,10 @@ def run_trim(tmp_path, *arguments):
 
 def test_production_trim_prints_what_the_table_reads(tmp_path):
     limits_file(tmp_path / "limits.toml")
-    model_parameters(tmp_path / "model.json")
+    (tmp_path / "model" / "tt_vdd_1.08").mkdir(parents=True)
+    model_parameters(tmp_path / "model" / "tt_vdd_1.08" / "model_parameters.json")
     write_samples(tmp_path / "sa_offset", "tt", np.linspace(-3, 3, 20), supply="1.2")
-    result = run_trim(tmp_path, tmp_path / "model.json", tmp_path / "sa_offset", "--corner", "tt")
+    result = run_trim(tmp_path, tmp_path, "--corner", "tt")
     assert result.returncode == 0, result.stderr
     summary = trim_summary(result.stdout)
     assert (summary.corner, summary.supply, summary.offset_supply, summary.samples) == ("tt", 1.08, 1.2, 20)
@@ -220,19 +221,24 @@ def test_production_trim_prints_what_the_table_reads(tmp_path):
 
 def test_production_trim_fails_on_a_missing_sample_or_parameters(tmp_path):
     limits_file(tmp_path / "limits.toml")
-    model_parameters(tmp_path / "model.json")
-    write_samples(tmp_path / "sa_offset", "tt", np.linspace(-3, 3, 19))
-    result = run_trim(tmp_path, tmp_path / "model.json", tmp_path / "sa_offset", "--corner", "tt")
+    (tmp_path / "model" / "ss").mkdir(parents=True)
+    model_parameters(tmp_path / "model" / "ss" / "model_parameters.json")
+    write_samples(tmp_path / "sa_offset", "ss", np.linspace(-3, 3, 19))
+    result = run_trim(tmp_path, tmp_path, "--corner", "ss")
     assert result.returncode == 1 and "[20] missing" in result.stderr
-    result = run_trim(tmp_path, tmp_path / "absent.json", tmp_path / "sa_offset", "--corner", "tt")
+    runs = tmp_path / "without_parameters"
+    (runs / "model" / "ss").mkdir(parents=True)
+    write_samples(runs / "sa_offset", "ss", np.linspace(-3, 3, 20))
+    result = run_trim(tmp_path, runs, "--corner", "ss")
     assert result.returncode == 1 and result.stdout == ""
 
 
 def test_production_trim_refuses_parameters_off_the_trim_supply(tmp_path):
     limits_file(tmp_path / "limits.toml")
-    model_parameters(tmp_path / "model.json", supply=1.2)
-    write_samples(tmp_path / "sa_offset", "tt", np.linspace(-3, 3, 20))
-    result = run_trim(tmp_path, tmp_path / "model.json", tmp_path / "sa_offset", "--corner", "tt")
+    (tmp_path / "model" / "ss").mkdir(parents=True)
+    model_parameters(tmp_path / "model" / "ss" / "model_parameters.json", supply=1.2)
+    write_samples(tmp_path / "sa_offset", "ss", np.linspace(-3, 3, 20))
+    result = run_trim(tmp_path, tmp_path, "--corner", "ss")
     assert result.returncode == 1 and "1.2 V" in result.stderr
 
 

@@ -90,19 +90,30 @@ def column_blocks(port, bit):
     return lines
 
 
-def lumped_bits(port, bit):
-    """Gate loads of the three bits that are not drawn; m sits on kit devices only."""
-    others = other_bits(bit)
-    count = len(others)
+def select_loads(port, count):
+    """Mux gates of count bits on each column select; m sits on kit devices only."""
     lines = []
     for word in range(WORDS):
         lines += [f"xrsel_load_{port}{word} vdd rsel_n_{port}{word} vdd vdd sg13_lv_pmos w=1.2u l=0.13u m={2 * count}",
                   f"xwsel_load_{port}{word} vdd wsel_{port}{word} vdd 0 sg13_lv_nmos w=1u l=0.13u m={2 * count}"]
+    return lines
+
+
+def write_enable_loads(port, count):
+    """Write driver gates of count bits on the write enable."""
+    return [f"xwren_load_p_{port} vdd wren_{port} vdd vdd sg13_lv_pmos w=0.6u l=0.13u m={2 * count}",
+            f"xwren_load_n_{port} 0 wren_{port} 0 0 sg13_lv_nmos w=2u l=0.13u m={2 * count}"]
+
+
+def lumped_bits(port, bit):
+    """Gate loads of the three bits that are not drawn."""
+    others = other_bits(bit)
+    count = len(others)
+    lines = select_loads(port, count)
     lines += [f"xsae_load_tail_{port} 0 sae_{port} 0 0 sg13_lv_nmos w=2u l=0.13u m={count}",
               f"xsae_load_out_{port} vdd sae_{port} vdd vdd sg13_lv_pmos w=1.5u l=0.13u m={2 * count}",
-              f"xsae_load_in_{port} vdd sae_{port} vdd vdd sg13_lv_pmos w=1u l=0.13u m={2 * count}",
-              f"xwren_load_p_{port} vdd wren_{port} vdd vdd sg13_lv_pmos w=0.6u l=0.13u m={2 * count}",
-              f"xwren_load_n_{port} 0 wren_{port} 0 0 sg13_lv_nmos w=2u l=0.13u m={2 * count}"]
+              f"xsae_load_in_{port} vdd sae_{port} vdd vdd sg13_lv_pmos w=1u l=0.13u m={2 * count}"]
+    lines += write_enable_loads(port, count)
     for other in others:
         lines += [f"xd_load_p_{port}{other} vdd d_q_{port}{other} vdd vdd sg13_lv_pmos w=0.6u l=0.13u m=2",
                   f"xd_load_n_{port}{other} 0 d_q_{port}{other} 0 0 sg13_lv_nmos w=2.3u l=0.13u"]
