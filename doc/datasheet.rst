@@ -73,8 +73,9 @@ down and holds every bitline at VDD until the next rising edge. QX holds the
 last word read through write and idle cycles.
 
 The two ports may access the same row in the same cycle with different
-words, which is the normal case of a line buffer. Reading and writing the
-same word in the same cycle is a collision: the read data is undefined, and
+words, which is the normal case of a line buffer. A read on one port and a
+write of the same word on the other port collide when their rising clock
+edges are less than one clock period apart: the read data is undefined, and
 no other word changes.
 
 Read on port A (port B is the same on its own pins)::
