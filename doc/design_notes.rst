@@ -41,15 +41,13 @@ Collision judged as an error
 ----------------------------
 
 The first function pattern read row 9 word 1 on port A in the cycle in which
-port B wrote it, and counted the new data as 4 errors. A read on one port
-and a write of the same word on the other port collide when their rising
-clock edges are less than one clock period apart. The two clocks of the
-function pattern are in phase, so its collisions are the reads of a word
-that the other port writes in the same cycle. The pattern now finds them
-itself and leaves their Q unjudged. The legal case that the collision had
-displaced, a read beside the other port's write to another word of the same
-row, is back in the pattern, and row 9 is read back after the collision and
-after a standby.
+port B wrote it, and counted the new data as 4 errors. The two clocks of the
+function pattern are in phase, so by the collision rule of the datasheet
+(section Operation) its collisions are the reads of a word that the other
+port writes in the same cycle. The pattern now finds them itself and leaves
+their Q unjudged. The legal case that the collision had displaced, a read
+beside the other port's write to another word of the same row, is back in
+the pattern, and row 9 is read back after the collision and after a standby.
 
 Initial condition on a port name
 --------------------------------
